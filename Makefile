@@ -6,7 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON  ?= python3
 
-.PHONY: sim test unit signoff pending sizing clean
+.PHONY: sim test generate build scans unit signoff pending sizing clean
+
+SCAN := $(PYTHON) scripts/stress_scan.py
 
 # ------------------------------------------------------------------------------
 # Whole pump at typical
@@ -17,7 +19,30 @@ sim:
 # ------------------------------------------------------------------------------
 # Project tests and sign-off
 # ------------------------------------------------------------------------------
-test: unit signoff pending
+test: build unit signoff pending
+
+# ------------------------------------------------------------------------------
+# Generated scans
+# ------------------------------------------------------------------------------
+# The device stress scans are typed out from the netlists and committed. The
+# build writes them again under build/ and stops if the committed ones differ.
+
+generate:
+	@mkdir -p build/scans
+	$(SCAN) --netlist spice/*.sp --top "xpump clk en vref vout vdd 0 pump" \
+		--scan build/scans/startup_scan.inc --save build/scans/startup_save.inc
+	$(SCAN) --netlist spice/doubler1.sp --top "xdut ph1 ph1b ph2 ph2b vdd vmid 0 doubler1" \
+		--scan build/scans/doubler1_scan.inc --save build/scans/doubler1_save.inc
+	$(SCAN) --netlist spice/doubler2.sp --top "xdut p1 p1b p2 p2b vmid vout 0 doubler2" \
+		--scan build/scans/doubler2_scan.inc --save build/scans/doubler2_save.inc
+
+build: generate
+	@for file in build/scans/*.inc; do \
+		cmp -s $$file benches/$$(basename $$file) || { echo "stale: benches/$$(basename $$file), run make scans"; exit 1; }; \
+	done
+
+scans: generate
+	cp build/scans/*.inc benches/
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -36,10 +61,12 @@ pending:
 # Sizing tables
 # ------------------------------------------------------------------------------
 sizing:
-	$(PYTHON) sizing/gmid.py --corner tt
-	$(PYTHON) sizing/gmid.py --corner slow
-	$(PYTHON) sizing/switch.py
-	$(PYTHON) sizing/delay.py
+	@for corner in tt slow fast; do \
+		$(PYTHON) sizing/gmid.py $$corner || exit 1; \
+		$(PYTHON) sizing/switch.py $$corner || exit 1; \
+		$(PYTHON) sizing/delay.py $$corner || exit 1; \
+	done
+	$(PYTHON) sizing/plot.py
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@ doubler1 testbench
 * ==============================================================================
 * doubler1.sp    First doubler gain, output resistance and plate edges
 * ==============================================================================
-.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-15 rshunt=1e10
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-15 rshunt=1e10 trtol=1
 
 * ------------------------------------------------------------------------------
 * Supply and phases
@@ -54,9 +54,9 @@ echo "edge_ns = $&edge"
 echo "skew_ns = $&skew"
 let skewpct = 100*skew/edge
 echo "skew_pct = $&skewpct"
-* switch resistance at the end of a loaded transfer
-meas tran gp find @n.xdut.xmpa.nsg13_hv_pmos[gds] at=7.946u
-meas tran gn find @n.xdut.xmnb.nsg13_hv_nmos[gds] at=7.946u
+* switch resistance, fully on in the last loaded cycle
+meas tran gp max @n.xdut.xmpa.nsg13_hv_pmos[gds] from=7.9u to=8u
+meas tran gn max @n.xdut.xmnb.nsg13_hv_nmos[gds] from=7.9u to=8u
 let rp = 1/gp
 let rn = 1/gn
 echo "rsw_p_ohm = $&rp"

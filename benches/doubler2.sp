@@ -2,7 +2,7 @@ doubler2 testbench
 * ==============================================================================
 * doubler2.sp    Second doubler gain, output resistance and plate edges
 * ==============================================================================
-.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-15 rshunt=1e10
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-15 rshunt=1e10 trtol=1
 
 * ------------------------------------------------------------------------------
 * Input rail and shifted phases
@@ -24,7 +24,8 @@ Rp2b   sp2b  p2b  200
 * ------------------------------------------------------------------------------
 * Device under test and load
 * ------------------------------------------------------------------------------
-* No load, then 32 uA, the load and divider at 30 uA out.
+* No load, then 32 uA, the load and divider at 30 uA out, for 12 us since
+* Cout settles through the stage's output resistance.
 Xdut   p1 p1b p2 p2b vmid vout 0 doubler2
 Iload  vout 0 pwl(0 0 6u 0 6.01u 32u)
 .ic v(vout)={1.95*vin} v(xdut.topa)={vin} v(xdut.topb)={1.95*vin}
@@ -33,11 +34,11 @@ Iload  vout 0 pwl(0 0 6u 0 6.01u 32u)
 set num_threads=1
 .include $ROOT/benches/doubler2_save.inc
 save vmid vout xdut.bota xdut.botb @n.xdut.xmpa.nsg13_hv_pmos[gds] @n.xdut.xmnb.nsg13_hv_nmos[gds]
-tran 1n 12u
+tran 1n 18u
 .include $ROOT/benches/doubler2_scan.inc
 let vsup = v(vmid)
 meas tran voc    avg v(vout) from=5u   to=6u
-meas tran vload  avg v(vout) from=11u  to=12u
+meas tran vload  avg v(vout) from=17u  to=18u
 meas tran vs     avg vsup    from=5u   to=6u
 let gain = voc/vs
 let rout = (voc-vload)/32u
@@ -46,19 +47,19 @@ echo "rout_ohm = $&rout"
 let lo = 0.1*vs
 let mid = 0.5*vs
 let hi = 0.9*vs
-meas tran trise trig v(xdut.bota) val=$&lo rise=110 targ v(xdut.bota) val=$&hi rise=110
-meas tran tfall trig v(xdut.botb) val=$&hi fall=110 targ v(xdut.botb) val=$&lo fall=110
-meas tran tmida when v(xdut.bota)=$&mid rise=110
-meas tran tmidb when v(xdut.botb)=$&mid fall=110
+meas tran trise trig v(xdut.bota) val=$&lo rise=170 targ v(xdut.bota) val=$&hi rise=170
+meas tran tfall trig v(xdut.botb) val=$&hi fall=170 targ v(xdut.botb) val=$&lo fall=170
+meas tran tmida when v(xdut.bota)=$&mid rise=170
+meas tran tmidb when v(xdut.botb)=$&mid fall=170
 let edge = 1e9*max(trise, tfall)
 let skew = 1e9*abs(tmida-tmidb)
 echo "edge_ns = $&edge"
 echo "skew_ns = $&skew"
 let skewpct = 100*skew/edge
 echo "skew_pct = $&skewpct"
-* switch resistance at the end of a loaded transfer
-meas tran gp find @n.xdut.xmpa.nsg13_hv_pmos[gds] at=11.946u
-meas tran gn find @n.xdut.xmnb.nsg13_hv_nmos[gds] at=11.946u
+* switch resistance, fully on in the last loaded cycle
+meas tran gp max @n.xdut.xmpa.nsg13_hv_pmos[gds] from=17.9u to=18u
+meas tran gn max @n.xdut.xmnb.nsg13_hv_nmos[gds] from=17.9u to=18u
 let rp = 1/gp
 let rn = 1/gn
 echo "rsw_p_ohm = $&rp"

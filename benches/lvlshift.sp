@@ -3,7 +3,7 @@ lvlshift bench: vmid swept 1.0 to 2.6 V
 * lvlshift.sp    Level shifter flip, delay and skew against vmid
 * ==============================================================================
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-15 rshunt=1e10 trtol=1
 
 * ------------------------------------------------------------------------------
 * Supplies and inputs

@@ -2,7 +2,7 @@ startup testbench
 * ==============================================================================
 * startup.sp    Cold start with 30 uA load, then load release
 * ==============================================================================
-.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-15 rshunt=1e10
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-15 rshunt=1e10 trtol=1
 
 * ------------------------------------------------------------------------------
 * Supply, clock, enable and reference

@@ -24,9 +24,11 @@ Mpa3   nga1 ph2  vdd  vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
 Mna3   nga1 ph2  vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 Mpa4   nga  nga1 vdd  vdd  sg13_lv_pmos w=10u  l=0.13u ng=2
 Mna4   nga  nga1 vss  vss  sg13_lv_nmos w=5u   l=0.13u ng=1
-* plate A output stage: 60 pF in about 8 ns at ss, -20 C
-Mpad   bota pga  vdd  vdd  sg13_lv_pmos w=160u l=0.13u ng=32
-Mnad   bota nga  vss  vss  sg13_lv_nmos w=64u  l=0.13u ng=16
+* plate A output stage
+* The drive is held to a few mA, so a conducting top plate passes its rail
+* by less than Ron*I = 0.3 V and the well selectors keep up with it.
+Mpad   bota pga  vdd  vdd  sg13_lv_pmos w=48u  l=0.13u ng=12
+Mnad   bota nga  vss  vss  sg13_lv_nmos w=20u  l=0.13u ng=5
 
 * plate B pull-up, from ph2b
 Mpb1   pgb1 ph2b vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
@@ -39,8 +41,8 @@ Mnb3   ngb1 ph1  vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 Mpb4   ngb  ngb1 vdd  vdd  sg13_lv_pmos w=10u  l=0.13u ng=2
 Mnb4   ngb  ngb1 vss  vss  sg13_lv_nmos w=5u   l=0.13u ng=1
 * plate B output stage
-Mpbd   botb pgb  vdd  vdd  sg13_lv_pmos w=160u l=0.13u ng=32
-Mnbd   botb ngb  vss  vss  sg13_lv_nmos w=64u  l=0.13u ng=16
+Mpbd   botb pgb  vdd  vdd  sg13_lv_pmos w=48u  l=0.13u ng=12
+Mnbd   botb ngb  vss  vss  sg13_lv_nmos w=20u  l=0.13u ng=5
 
 * ------------------------------------------------------------------------------
 * Flying capacitors, 64 units of 25 um each
@@ -74,6 +76,13 @@ Mspa1  nwa  topb topa nwa  sg13_hv_pmos w=16u  l=0.4u  ng=4
 Mspa2  nwa  topa vmid nwa  sg13_hv_pmos w=16u  l=0.4u  ng=4
 Mspb1  nwb  topa topb nwb  sg13_hv_pmos w=16u  l=0.4u  ng=4
 Mspb2  nwb  topb vmid nwb  sg13_hv_pmos w=16u  l=0.4u  ng=4
+
+* n-well hold capacitors
+* Each n-well sits near the stage output. The capacitor holds it there, so
+* the top plate's junction cannot couple it below the output while both
+* selectors are changing over.
+Xhna   nwa  vmid cap_cmim w=70u  l=70u
+Xhnb   nwb  vmid cap_cmim w=70u  l=70u
 
 * ------------------------------------------------------------------------------
 * Reservoir, 96 units of 25 um

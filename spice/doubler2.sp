@@ -9,11 +9,12 @@
 * ------------------------------------------------------------------------------
 * Bottom-plate drivers, sg13_hv on vmid
 * ------------------------------------------------------------------------------
-* 7.5 pF in about 6 ns with 1.9 V of gate drive at the slow corner
-Mpad   bota p1b  vmid vmid sg13_hv_pmos w=40u  l=0.4u  ng=8
-Mnad   bota p2   vss  vss  sg13_hv_nmos w=16u  l=0.45u ng=4
-Mpbd   botb p2b  vmid vmid sg13_hv_pmos w=40u  l=0.4u  ng=8
-Mnbd   botb p1   vss  vss  sg13_hv_nmos w=16u  l=0.45u ng=4
+* About 1.5 mA of drive, so a conducting top plate passes its rail by less
+* than Ron*I = 0.3 V and the well selectors keep up with it.
+Mpad   bota p1b  vmid vmid sg13_hv_pmos w=10u  l=0.4u  ng=2
+Mnad   bota p2   vss  vss  sg13_hv_nmos w=4u   l=0.45u ng=1
+Mpbd   botb p2b  vmid vmid sg13_hv_pmos w=10u  l=0.4u  ng=2
+Mnbd   botb p1   vss  vss  sg13_hv_nmos w=4u   l=0.45u ng=1
 
 * ------------------------------------------------------------------------------
 * Flying capacitors, 8 units of 25 um each
@@ -44,6 +45,10 @@ Mspa1  nwa  topb topa nwa  sg13_hv_pmos w=4u   l=0.4u  ng=1
 Mspa2  nwa  topa vout nwa  sg13_hv_pmos w=4u   l=0.4u  ng=1
 Mspb1  nwb  topa topb nwb  sg13_hv_pmos w=4u   l=0.4u  ng=1
 Mspb2  nwb  topb vout nwb  sg13_hv_pmos w=4u   l=0.4u  ng=1
+
+* n-well hold capacitors
+Xhna   nwa  vout cap_cmim w=25u  l=25u
+Xhnb   nwb  vout cap_cmim w=25u  l=25u
 
 * ------------------------------------------------------------------------------
 * Output capacitor, 136 units of 50 um
