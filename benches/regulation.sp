@@ -21,11 +21,12 @@ Cref   vref  0 1p
 * ------------------------------------------------------------------------------
 * Pump and load
 * ------------------------------------------------------------------------------
-* 30 uA until 14 us, then released to no load in 10 ns.
+* 30 uA until 8 us, then released to no load in 10 ns. The first two no-load
+* bursts follow within 16 us of the release at every corner.
 .include $ROOT/spice/core.sp
 .include $ROOT/spice/pump.sp
 Xpump  clk en vref vout vdd 0 pump
-Vctl   ctl   0 pwl(0 30u 14u 30u 14.01u 0)
+Vctl   ctl   0 pwl(0 30u 8u 30u 8.01u 0)
 Bload  vout  0 i = v(ctl)*tanh(v(vout)/0.2)
 .ic v(vout)=3.0 v(xpump.xcore.vmid)={1.74*vdd}
 
@@ -33,7 +34,7 @@ Bload  vout  0 i = v(ctl)*tanh(v(vout)/0.2)
 set num_threads=1
 save vdd vout ctl xpump.xcore.vmid xpump.ph1 vdd#branch
 save @n.xpump.xcore.xd2.xmpa.nsg13_hv_pmos[ids] @n.xpump.xcore.xd2.xmpb.nsg13_hv_pmos[ids]
-tran 1n 32u
+tran 1n 26u
 let idd = -i(vdd)
 let iload = v(ctl)*tanh(v(vout)/0.2)
 let vmid = v(xpump.xcore.vmid)

@@ -42,14 +42,15 @@ The first review found the twelve cases in the following table.
        one phase's true and complement signals.
      - ``regulation`` prints ``reverse_charge_pc``. The doubler benches
        print the plate skew.
-     - Pending, see Section 4.
+     - No backward charge at any corner (``regulation``, schematic).
    * - 2
      - First-stage bottom-plate inverters in sg13_hv on vdd have too little
        overdrive at ss and -20 C.
      - fatal
      - The first stage's inverters and their taper are sg13_lv.
      - ``doubler1`` bench, plate edge at the slow corner.
-     - Pending, see Section 4.
+     - Met. Plate edges stay well inside the half period at every corner
+       (``doubler1``, schematic).
    * - 3
      - The first stage runs out of gate drive at the slow corner.
      - serious
@@ -57,13 +58,16 @@ The first review found the twelve cases in the following table.
        ss, 1.05 V and -20 C.
      - ``main_corners`` and ``vout_mean_30ua`` at the slow corner,
        ``doubler1`` switch resistance.
-     - Pending, see Section 4.
+     - Met at the slow corner without mismatch (``regulation``,
+       ``doubler1``, schematic). Mismatch runs at the slow corner are open,
+       see Section 4.
    * - 4
      - vmid in regulation is set by charge balance and not by 2 vdd.
      - serious
      - The balance formula is used for the budgets.
      - ``regulation`` prints ``vmid_mean``.
-     - Pending, see Section 4.
+     - vmid is 1.88, 2.08 and 2.28 V at the slow, typical and fast corners,
+       as the formula gives (``regulation``, schematic).
    * - 5
      - Start-up is limited by the switch thresholds, so an RC estimate and a
        linear model are optimistic.
@@ -71,7 +75,8 @@ The first review found the twelve cases in the following table.
      - Start-up path from vdd to vmid and from vmid to vout. The model must
        conduct only above threshold.
      - ``startup`` at every corner, ``model_startup``.
-     - Pending, see Section 4. The model is not built yet.
+     - Start-up takes 5 to 12 us (``startup``, schematic). The model is not
+       built yet.
    * - 6
      - A well selector engages only a threshold past its terminal, so a top
        plate that overshoots forward-biases its junction.
@@ -79,19 +84,20 @@ The first review found the twelve cases in the following table.
      - Each well selector is gated by the opposite top plate, as the switch
        is, so the well follows its terminal with the phase.
      - ``startup`` prints ``well_fwd_max_v``, held by the row ``wells``.
-     - Pending, see Section 4.
+     - Open. In regulation the doubler benches stay under 0.3 V, but start-up
+       reaches about 0.7 V, see Section 4 and case 15.
    * - 7
      - Plate parasitics cost about 14 uA and not 5 uA.
      - serious
      - Budget raised, expected efficiency 46%.
      - ``efficiency`` row.
-     - Pending, see Section 4.
+     - Met, 51% at typical (``regulation``, schematic).
    * - 8
      - The CI time budget left out fault reruns and stretch runs.
      - serious
      - Faults aim at block benches, benches use a 1 ns step.
      - CPU time per simulated microsecond and CI wall time in the README.
-     - Pending, see Section 4.
+     - Measured, see the README.
    * - 9
      - HV devices gated from vdd have little overdrive at ss and -20 C.
      - serious
@@ -99,7 +105,8 @@ The first review found the twelve cases in the following table.
        2.6 V.
      - ``lvlshift`` bench at the slow corner with vmid stepped from 1.0 to
        2.6 V.
-     - Pending, see Section 4.
+     - Met. It flips at every step at all three corners, at most 11 ns at
+       1.0 V (``lvlshift``, schematic).
    * - 10
      - A gating flip-flop that samples on the rising edge passes a runt
        phase.
@@ -107,13 +114,14 @@ The first review found the twelve cases in the following table.
      - A latch transparent while clk is low gates the clock.
      - ``clkgen`` bench toggles run near the rising edge and prints the
        narrowest phase pulse.
-     - Pending, see Section 4.
+     - Met. The narrowest pulse is 44 ns (``clkgen``, schematic).
    * - 11
      - Small errors in the accuracy and headroom sums.
      - minor
      - Sums corrected, the 0.4 ratio and the 3.0 V trip kept.
      - ``vout_mean_0ua`` and ``vout_mean_30ua`` rows.
-     - Pending, see Section 4.
+     - Met at every corner without mismatch. Open with mismatch, see
+       Section 4.
    * - 12
      - The kit's fast Liberty is characterised at 1.32 V, below the 1.35 V
        supply maximum.
@@ -145,7 +153,8 @@ The second reading gave the three cases below.
      - The 30 uA figures count only when the pump still skips cycles in the
        window's last microsecond.
      - Row ``holds_30ua`` on ``regulation.skips_30ua``.
-     - Pending, see Section 4.
+     - Met. The pump skips cycles to the end of the window at every corner
+       (``regulation``, schematic).
    * - 14
      - Rows that the specification gives on the extracted layout can pass on
        the schematic.
@@ -158,11 +167,33 @@ The second reading gave the three cases below.
      - On a cold start the PMOS n-wells float while top plates rise, so the
        top-plate junction charges the well with a forward bias.
      - serious
-     - Pending, see Section 4.
+     - Not made yet. The planned fix holds the bottom plates low and
+       precharges the n-wells while en is low.
      - ``startup`` prints ``well_fwd_max_v``.
-     - Pending, see Section 4.
+     - Still open and listed. The forward bias at start-up is 0.7 V, see
+       Section 4.
 
-4. Results
-==========
+4. Open cases
+=============
 
-To be completed from the runs.
+Two cases stay open after this round, and both are in ``signoff/pending``.
+
+The first is the well forward bias at start-up (cases 6 and 15). Limiting the
+bottom-plate drive and holding each n-well to its stage output brought the
+doubler benches, which start near regulation, to 0.05 V in the first stage
+and about 0.2 V in the second. The start-up bench still shows 0.7 to 0.8 V
+in the second stage's switches. A run of the same bench that kept only the
+part after 12 us, in regulation and through the load release, found no
+switch junction above 0.48 V, and there the largest value was the level
+shifter's latch node falling below ground. The planned fix holds every
+bottom plate low while en is low and precharges the n-wells from vdd, then
+releases them at enable.
+
+The second is the output accuracy with mismatch (case 11). Without mismatch
+the mean output is within 10 mV of 3.0 V at every corner. With the first
+comparator, a StrongARM, two of five slow-corner mismatch samples regulated
+at 3.34 V or did not settle, because its input pair had almost no gain
+before the latch with the inputs above vdd. A double-tail comparator
+replaced it, with an offset sigma of 9.5 mV in eight typical samples of the
+``sense`` bench. The specification names a StrongARM, so this change is
+listed as well.

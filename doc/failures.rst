@@ -42,8 +42,10 @@ reference line.
 With the input common mode at vdd and a strong tail, the input pair ran at
 about 0.7 V of overdrive with almost no gain before the latch, and the
 offset sigma was 26 mV. A weak tail (0.3 um by 1 um) brought it to about
-14.5 mV. This is still above the 5 mV sigma of the error budget, see the
-pending list.
+14.5 mV at typical. At the slow corner four of five mismatch samples did not
+trip within 60 mV, and in the whole pump two slow-corner samples regulated
+at 3.34 V or not at all. The StrongARM was then replaced by a double-tail
+comparator (note 9).
 
 5. Timestep collapse at clock edges
 ===================================
@@ -53,7 +55,11 @@ after a rising clock edge, at different cycles and corners. The collapse
 was traced to the dead-time RC of clkgen, where an rhigh unit charges the
 detector input. The same collapse appeared in the clkgen and sense benches
 at the fast corner.
-FIX5
+The whole-pump and block benches now run with ``trtol=1``, which held every
+run of a full sign-off pass, at about 1.5 times the CPU time. An ideal
+resistor in place of the rhigh unit also removed the collapse, which points
+at the internal nodes of the kit's resistor model, but the design keeps the
+kit's resistor.
 
 6. Bottom plate below ground at the start of the doubler benches
 ================================================================
@@ -88,3 +94,17 @@ are now limited to a few mA (first stage 48 um and 20 um, second stage
 Ron times I. Each n-well is held to the stage output and each p-well to the
 stage input by a cap_cmim. The doubler benches then show 0.05 V in the first
 stage and about 0.2 V in the second at 210 uA of load.
+
+9. Double-tail comparator
+=========================
+
+The first double-tail version had an 8 um by 1 um input pair. Its shared
+tail node leaked up to near the gate voltage during reset, so when the tail
+switched on the drains fell together with it and the pair stayed in triode.
+The gain before the latch was 0.3 and the cycle drew 3.8 uA. A 3 um by 1 um
+pair on a 0.15 um by 2 um tail fixed it. A strong second-stage tail (2 um by
+0.13 um) then fought the release devices for several nanoseconds a cycle,
+and it was cut to 0.3 um by 0.5 um. With the collapse switch driven by the
+decision alone, the latch never reset at the slow corner, since the held
+decision kept the first-stage drains low. The switch now sits in series with
+a device on strobe.

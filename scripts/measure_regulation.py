@@ -241,6 +241,15 @@ def measure(table, load, noload, period=PERIOD):
     return figures, notes
 
 
+def table_path(parser, path, name):
+    """The table named on the command line, else the one in the run folder."""
+    if path is not None:
+        return path
+    if "SIGNOFF_DIR" not in os.environ:
+        parser.error("--file is needed when SIGNOFF_DIR is not set")
+    return Path(os.environ["SIGNOFF_DIR"]) / name
+
+
 def format_figure(value):
     return str(value) if isinstance(value, int) else f"{value:.6g}"
 
@@ -258,11 +267,7 @@ def main(argv=None):
     parser.add_argument("--period", type=parse_time, default=PERIOD, help="clock period, default 100n")
     arguments = parser.parse_args(argv)
 
-    path = arguments.file
-    if path is None:
-        if "SIGNOFF_DIR" not in os.environ:
-            parser.error("--file is needed when SIGNOFF_DIR is not set")
-        path = Path(os.environ["SIGNOFF_DIR"]) / "regulation.dat"
+    path = table_path(parser, arguments.file, "regulation.dat")
 
     try:
         table = read_table(path, COLUMNS)

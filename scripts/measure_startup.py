@@ -4,13 +4,11 @@
 # ==============================================================================
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy
 
-from measure_regulation import MeasureError, parse_time, read_table, time_mean
+from measure_regulation import MeasureError, parse_time, read_table, table_path, time_mean
 
 DESCRIPTION = """\
 Print the start-up bench's settling time from the table that the deck writes.
@@ -70,11 +68,7 @@ def main(argv=None):
                         help="span before the end that sets the final value, default 1u")
     arguments = parser.parse_args(argv)
 
-    path = arguments.file
-    if path is None:
-        if "SIGNOFF_DIR" not in os.environ:
-            parser.error("--file is needed when SIGNOFF_DIR is not set")
-        path = Path(os.environ["SIGNOFF_DIR"]) / "startup.dat"
+    path = table_path(parser, arguments.file, "startup.dat")
 
     try:
         table = read_table(path, COLUMNS)

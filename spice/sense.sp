@@ -1,5 +1,5 @@
 * ==============================================================================
-* sense.sp    Output divider and clocked StrongARM comparator
+* sense.sp    Output divider and clocked double-tail comparator
 * ==============================================================================
 
 .subckt sense vout vref clk en run vdd vss
@@ -47,7 +47,7 @@ XCref     reference vss                           cap_cmim      w=57.74u l=57.74
 Men_p1    enb       en        vdd       vdd       sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
 Men_n1    enb       en        vss       vss       sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 
-* strobe = not (clk or enb), tapered to drive the tail and four reset gates
+* strobe = not (clk or enb), tapered to drive both tails and the precharge
 Mck_p1    ck1       clk       vdd       vdd       sg13_lv_pmos  w=1.20u  l=0.13u  ng=1
 Mck_p2    strb1     enb       ck1       vdd       sg13_lv_pmos  w=1.20u  l=0.13u  ng=1
 Mck_n1    strb1     clk       vss       vss       sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
@@ -58,30 +58,49 @@ Mck_p4    strobe    strbn     vdd       vdd       sg13_lv_pmos  w=1.20u  l=0.13u
 Mck_n4    strobe    strbn     vss       vss       sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
 
 * ------------------------------------------------------------------------------
-* StrongARM comparator
+* Double-tail comparator
 * ------------------------------------------------------------------------------
+* The inputs sit at 1.20 V, above vdd at the slow corner, so a StrongARM
+* input pair has almost no gain before its latch and the latch mismatch sets
+* the offset. Here the pair integrates on its own drains, and the latch only
+* starts once those drains have fallen through the release devices.
 
-* The input common mode sits at vdd, so a strong tail leaves the input pair
-* at 0.7 V overdrive with almost no gain before the latch. A weak tail keeps
-* the pair near weak inversion and cut the offset sigma from 26 to 14.5 mV
-* (tt, 20 mismatch samples each).
-Mtail     tail      strobe    vss       vss       sg13_lv_nmos  w=0.30u  l=1.00u  ng=1
+* integrating stage
+* weak tail keeps the pair saturated while it integrates
+Mtail1    tail      strobe    vss       vss       sg13_lv_nmos  w=0.15u  l=2.00u  ng=1
+* 6 um2 a side: 1.6 mV sigma from the kit's Pelgrom figure
+Min_t     dt        tap       tail      vss       sg13_lv_nmos  w=3.00u  l=1.00u  ng=2
+Min_r     dr        reference tail      vss       sg13_lv_nmos  w=3.00u  l=1.00u  ng=2
+Mpre_t    dt        strobe    vdd       vdd       sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
+Mpre_r    dr        strobe    vdd       vdd       sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
 
-* 3 um2 a side: 3.9 mV um Pelgrom from the kit, 3.2 mV sigma for the pair
-Min_t     xt        tap       tail      vss       sg13_lv_nmos  w=6.00u  l=0.50u  ng=2
-Min_r     xr        reference tail      vss       sg13_lv_nmos  w=6.00u  l=0.50u  ng=2
+* latching stage
+* a weak tail, since a strong one fights the release devices for nanoseconds
+Mtail2    latch     strbn     vdd       vdd       sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
+Mlat_pt   at        ar        latch     vdd       sg13_lv_pmos  w=1.00u  l=0.50u  ng=1
+Mlat_pr   ar        at        latch     vdd       sg13_lv_pmos  w=1.00u  l=0.50u  ng=1
+Mlat_nt   at        ar        vss       vss       sg13_lv_nmos  w=1.00u  l=0.50u  ng=1
+Mlat_nr   ar        at        vss       vss       sg13_lv_nmos  w=1.00u  l=0.50u  ng=1
+* long release devices, so the drains fall far before the latch starts
+Mrel_t    at        dt        vss       vss       sg13_lv_nmos  w=0.50u  l=2.00u  ng=1
+Mrel_r    ar        dr        vss       vss       sg13_lv_nmos  w=0.50u  l=2.00u  ng=1
 
-* 0.5 um long to cut latch mismatch, which dominates the offset
-Mlat_nt   ot        or        xt        vss       sg13_lv_nmos  w=1.00u  l=0.50u  ng=1
-Mlat_nr   or        ot        xr        vss       sg13_lv_nmos  w=1.00u  l=0.50u  ng=1
-Mlat_pt   ot        or        vdd       vdd       sg13_lv_pmos  w=1.00u  l=0.50u  ng=1
-Mlat_pr   or        ot        vdd       vdd       sg13_lv_pmos  w=1.00u  l=0.50u  ng=1
+* stage one collapse
+* Once the latch has decided, the first stage's tail is pulled to vss to end
+* its current. The switch is in series with strobe, or a latched decision
+* would hold the drains low through reset.
+Mdone_p1  done      ot        vdd       vdd       sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
+Mdone_p2  done      or        vdd       vdd       sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
+Mdone_n1  done      ot        nand      vss       sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mdone_n2  nand      or        vss       vss       sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mcollapse tail      done      sink      vss       sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
+Msink     sink      strobe    vss       vss       sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
 
-* minimum reset switches
-Mrst_ot   ot        strobe    vdd       vdd       sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
-Mrst_or   or        strobe    vdd       vdd       sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
-Mrst_xt   xt        strobe    vdd       vdd       sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
-Mrst_xr   xr        strobe    vdd       vdd       sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
+* output inverters, high in reset as the latch below expects
+Mot_p     ot        at        vdd       vdd       sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
+Mot_n     ot        at        vss       vss       sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
+Mor_p     or        ar        vdd       vdd       sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
+Mor_n     or        ar        vss       vss       sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 
 * ------------------------------------------------------------------------------
 * Output latch

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-This IP is an on-die 3.0 V rail for a wearable ECG and bioimpedance chip. It raises a 1.05 to 1.35 V supply to 3.0 V for electrode drivers and analog switches, at up to 30 uA, with no trim. Two cross-coupled two-phase voltage doublers are cascaded, so the open-circuit gain is 4 (Starzyk and Jan, "A DC-DC Charge Pump Based on Voltage Doublers", Section II). The first doubler lifts vdd to the intermediate rail vmid, and the second lifts vmid to vout. An rhigh divider compares vout/2.5 with the 1.20 V reference in a clocked StrongARM comparator, and when vout is above the trip the next clock cycle is skipped in both doublers. The pump therefore regulates by pulse skipping.
+This IP is an on-die 3.0 V rail for a wearable ECG and bioimpedance chip. It raises a 1.05 to 1.35 V supply to 3.0 V for electrode drivers and analog switches, at up to 30 uA, with no trim. Two cross-coupled two-phase voltage doublers are cascaded, so the open-circuit gain is 4 (Starzyk and Jan, "A DC-DC Charge Pump Based on Voltage Doublers", Section II). The first doubler lifts vdd to the intermediate rail vmid, and the second lifts vmid to vout. An rhigh divider compares vout/2.5 with the 1.20 V reference in a clocked double-tail comparator, and when vout is above the trip the next clock cycle is skipped in both doublers. The pump therefore regulates by pulse skipping.
 
 ```
             clk 10 MHz   en                                vref 1.20 V
@@ -20,7 +20,7 @@ This IP is an on-die 3.0 V rail for a wearable ECG and bioimpedance chip. It rai
                     |                                  +----------+
                +----+----------------------------------------+  |
                | sense: rhigh divider, tap capacitors,        |<-+
-               | StrongARM + SR latch, clocked by clk         |<-- vref
+               | double-tail comparator + SR latch, clk       |<-- vref
                +----------------------------------------------+
 ```
 
@@ -43,11 +43,15 @@ The top level, `pump` in `spice/pump.sp`, has the following pins.
 
 RESULTS
 
-## 4. Files
+## 4. Simulation time
+
+SIMTIME
+
+## 5. Files
 
 Each block is one hand-written SPICE subcircuit in `spice/`. The levels above, `core.sp` and `pump.sp`, hold only instances and estimated wire loads. The benches in `benches/` are plain ngspice decks, and `scripts/` holds the measurement code that reads their waveforms. The sizing scripts in `sizing/` draw gm/ID, switch-resistance and delay tables from ngspice. `doc/design_review.rst` keeps the review of the plan and `doc/failures.rst` the design failures met.
 
-## 5. Tools and commands
+## 6. Tools and commands
 
 The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. A row that is not met yet stands in `signoff/pending` with its reason, and the run then ends in SIGNOFF OPEN.
 
