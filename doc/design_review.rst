@@ -49,8 +49,9 @@ The first review found the twelve cases in the following table.
      - fatal
      - The first stage's inverters and their taper are sg13_lv.
      - ``doubler1`` bench, plate edge at the slow corner.
-     - Met. Plate edges stay well inside the half period at every corner
-       (``doubler1``, schematic).
+     - Met. The first stage's plate edges take 0.3 to 0.5 ns before the
+       switches conduct, well inside the half period (``doubler1``,
+       schematic).
    * - 3
      - The first stage runs out of gate drive at the slow corner.
      - serious
@@ -58,9 +59,8 @@ The first review found the twelve cases in the following table.
        ss, 1.05 V and -20 C.
      - ``main_corners`` and ``vout_mean_30ua`` at the slow corner,
        ``doubler1`` switch resistance.
-     - Met at the slow corner without mismatch (``regulation``,
-       ``doubler1``, schematic). Mismatch runs at the slow corner are open,
-       see Section 4.
+     - Met at the slow corner with and without mismatch (``regulation``,
+       ``doubler1``, schematic).
    * - 4
      - vmid in regulation is set by charge balance and not by 2 vdd.
      - serious
@@ -75,8 +75,8 @@ The first review found the twelve cases in the following table.
      - Start-up path from vdd to vmid and from vmid to vout. The model must
        conduct only above threshold.
      - ``startup`` at every corner, ``model_startup``.
-     - Start-up takes 5 to 12 us (``startup``, schematic). The model is not
-       built yet.
+     - Start-up takes 5.0 to 11.5 us (``startup``, schematic). The model is
+       not built yet.
    * - 6
      - A well selector engages only a threshold past its terminal, so a top
        plate that overshoots forward-biases its junction.
@@ -84,8 +84,8 @@ The first review found the twelve cases in the following table.
      - Each well selector is gated by the opposite top plate, as the switch
        is, so the well follows its terminal with the phase.
      - ``startup`` prints ``well_fwd_max_v``, held by the row ``wells``.
-     - Open. In regulation the doubler benches stay under 0.3 V, but start-up
-       reaches about 0.7 V, see Section 4 and case 15.
+     - Open. The doubler benches stay under 0.3 V, but start-up reaches
+       0.70 to 0.78 V, see Section 4 and case 15.
    * - 7
      - Plate parasitics cost about 14 uA and not 5 uA.
      - serious
@@ -120,8 +120,8 @@ The first review found the twelve cases in the following table.
      - minor
      - Sums corrected, the 0.4 ratio and the 3.0 V trip kept.
      - ``vout_mean_0ua`` and ``vout_mean_30ua`` rows.
-     - Met at every corner without mismatch. Open with mismatch, see
-       Section 4.
+     - Met at every corner, with five mismatch samples at each, from 2.958
+       to 3.116 V (``regulation``, schematic).
    * - 12
      - The kit's fast Liberty is characterised at 1.32 V, below the 1.35 V
        supply maximum.
@@ -170,8 +170,8 @@ The second reading gave the three cases below.
      - Not made yet. The planned fix holds the bottom plates low and
        precharges the n-wells while en is low.
      - ``startup`` prints ``well_fwd_max_v``.
-     - Still open and listed. The forward bias at start-up is 0.7 V, see
-       Section 4.
+     - Still open and listed. The forward bias at start-up is 0.70 to
+       0.78 V, see Section 4.
 
 4. Open cases
 =============
@@ -180,20 +180,20 @@ Two cases stay open after this round, and both are in ``signoff/pending``.
 
 The first is the well forward bias at start-up (cases 6 and 15). Limiting the
 bottom-plate drive and holding each n-well to its stage output brought the
-doubler benches, which start near regulation, to 0.05 V in the first stage
-and about 0.2 V in the second. The start-up bench still shows 0.7 to 0.8 V
-in the second stage's switches. A run of the same bench that kept only the
-part after 12 us, in regulation and through the load release, found no
-switch junction above 0.48 V, and there the largest value was the level
-shifter's latch node falling below ground. The planned fix holds every
-bottom plate low while en is low and precharges the n-wells from vdd, then
-releases them at enable.
+doubler benches, which start near regulation, to 0.13 to 0.18 V in the
+first stage and 0.19 to 0.28 V in the second. The start-up bench still shows
+0.70 to 0.78 V in the second stage's switches. One run of the start-up bench
+at typical, made before the comparator change below, kept only the part
+after 12 us, in regulation and through the load release. Its largest
+forward bias was 0.48 V, at the level shifter's latch node falling below
+ground. The planned fix holds every bottom plate low while en is low and
+precharges the n-wells from vdd, then releases them at enable.
 
-The second is the output accuracy with mismatch (case 11). Without mismatch
-the mean output is within 10 mV of 3.0 V at every corner. With the first
-comparator, a StrongARM, two of five slow-corner mismatch samples regulated
-at 3.34 V or did not settle, because its input pair had almost no gain
-before the latch with the inputs above vdd. A double-tail comparator
-replaced it, with an offset sigma of 9.5 mV in eight typical samples of the
-``sense`` bench. The specification names a StrongARM, so this change is
-listed as well.
+The second is the comparator topology. With the first comparator, a
+StrongARM, two of five slow-corner mismatch samples regulated at 3.34 V or
+did not settle, because its input pair had almost no gain before the latch
+with the inputs above vdd. A double-tail comparator replaced it. Its offset
+sigma is 9.5 mV in eight typical samples of the ``sense`` bench, and the
+mean output now stays between 2.958 and 3.116 V over five mismatch samples
+at each corner (case 11). The specification names a StrongARM, so the change
+is listed.

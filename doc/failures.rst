@@ -91,9 +91,12 @@ their own, moved the fault from the n-wells to the p-wells, and wider
 selectors made it worse because they add junction capacitance. The drivers
 are now limited to a few mA (first stage 48 um and 20 um, second stage
 10 um and 4 um), so a conducting top plate passes its rail by less than
-Ron times I. Each n-well is held to the stage output and each p-well to the
-stage input by a cap_cmim. The doubler benches then show 0.05 V in the first
-stage and about 0.2 V in the second at 210 uA of load.
+Ron times I, and each n-well is held to its stage output by a cap_cmim.
+Hold capacitors on the p-wells were tried as well and left out, because
+they slowed the p-wells on the falling edge of a cold start. The doubler
+benches, which start near regulation, now show 0.13 to 0.18 V in the first
+stage and 0.19 to 0.28 V in the second. Start-up still exceeds 0.3 V, see
+the pending list.
 
 9. Double-tail comparator
 =========================

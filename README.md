@@ -41,11 +41,44 @@ The top level, `pump` in `spice/pump.sp`, has the following pins.
 
 ## 3. Results
 
-RESULTS
+All figures below are schematic simulations from `signoff run signoff/pump.toml` of this version (`make test`), with no layout extracted. The specification gives the mean output, ripple and efficiency on the extracted layout, which does not exist yet. Each row names the bench that made it and the corners it covers (tt, slow and fast as defined in the locked limits, with five fixed-seed mismatch samples at each corner where the row says so).
+
+| Row | Limit | Result | Bench | Status |
+|---|---|---|---|---|
+| Mean Vout at 30 uA, typical | 2.85 to 3.15 V | 3.009 V | regulation, tt | met, schematic |
+| Mean Vout at 30 uA, every corner | 2.85 to 3.15 V | 3.006 to 3.016 V | regulation | met, schematic |
+| Mean Vout at 0 uA, with mismatch | 2.85 to 3.15 V | 2.965 to 3.116 V | regulation, 15 samples | met, schematic |
+| Mean Vout at 30 uA, with mismatch | 2.85 to 3.15 V | 2.958 to 3.109 V | regulation, 15 samples | met, schematic |
+| Ripple at 0 uA | at most 150 mV | 20.5 to 43.2 mV | regulation | met, schematic |
+| Ripple at 30 uA | at most 150 mV | 32.6 to 43.4 mV | regulation | met, schematic |
+| Start-up, enable to within 5% | at most 25 us | 5.0 to 11.5 us | startup | met, schematic |
+| Largest terminal-pair voltage | at most 3.6 V | 3.03 to 3.04 V | startup | met, schematic |
+| Largest well forward bias | at most 0.3 V | 0.70 to 0.78 V | startup | missed, schematic, pending |
+| Efficiency at 30 uA, typical | at least 40% | 51.4% | regulation, tt | met, schematic |
+| No-load supply current, typical | at most 40 uA | 12.0 uA | regulation, tt | met, schematic |
+| Model start-up error | at most 15% | none | no model yet | pending |
+| Control logic rows and flow | | none | no logic yet | pending |
+| Efficiency, stretch | at least 50% | 51.4% | regulation, tt | met, schematic |
+| Mean Vout at 50 uA, slow, stretch | 2.85 to 3.15 V | none | no bench yet | not measured |
+
+The same run gives the figures below, which are not rows of the specification. vmid is the intermediate rail, and the backward charge is the charge that flows from vout back into the second stage's top plates in a running cycle.
+
+| Figure | tt | slow | fast | Bench |
+|---|---|---|---|---|
+| vmid, mean at 30 uA | 2.082 V | 1.885 V | 2.280 V | regulation |
+| Efficiency at 30 uA | 51.4% | 55.4% | 44.3% | regulation |
+| No-load supply current | 12.0 uA | 9.3 uA | 18.4 uA | regulation |
+| Backward charge per running cycle | 0 pC | 0 pC | 0 pC | regulation |
+| First-stage open-circuit gain | 1.957 | 1.966 | 1.947 | doubler1 |
+| Second-stage open-circuit gain | 1.943 | 1.943 | 1.943 | doubler2 |
+| Dead time between phases | 3.95 ns | 4.89 ns | 3.34 ns | clkgen |
+| Comparator offset, no mismatch | 0.08 mV | 0.11 mV | -0.13 mV | sense |
+
+Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## 4. Simulation time
 
-SIMTIME
+The whole pump costs about 25 s of CPU for each simulated microsecond at typical. The 26 us regulation bench took 642 s at tt, and the 32 us start-up bench 1003 to 1422 s, each on one thread while eight runs shared the eight cores of the CI machine. Every bench runs with `trtol=1`, which costs about 1.5 times the CPU time of the default and avoids a timestep collapse at clock edges (see `doc/failures.rst`). One whole `.ci/run` took 2798 s of wall time on 8 cores, most of it in the 18 regulation runs (three corners and 15 mismatch samples) and the three start-up runs. A machine with fewer cores takes proportionally longer.
 
 ## 5. Files
 
