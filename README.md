@@ -82,7 +82,7 @@ The whole pump costs about 25 s of CPU for each simulated microsecond at typical
 
 ## 5. Files
 
-Each block is one hand-written SPICE subcircuit in `spice/`. The levels above, `core.sp` and `pump.sp`, hold only instances and estimated wire loads. The benches in `benches/` are plain ngspice decks, and `scripts/` holds the measurement code that reads their waveforms. The sizing scripts in `sizing/` draw gm/ID, switch-resistance and delay tables from ngspice. `doc/design_review.rst` keeps the review of the plan and `doc/failures.rst` the design failures met.
+Each block is one hand-written SPICE subcircuit in `spice/`. The levels above, `core.sp` and `pump.sp`, hold only instances and estimated wire loads. The benches in `benches/` are plain ngspice decks, and `scripts/` holds the measurement code that reads their waveforms. The sizing scripts in `sizing/` draw gm/ID, switch-resistance and delay tables from ngspice. `doc/design_review.rst` keeps the review of the plan, `doc/failures.rst` the design failures met and `doc/attempts.rst` the recorded attempts on rows still missed.
 
 ## 6. Tools and commands
 
