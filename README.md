@@ -24,7 +24,7 @@ This IP is an on-die 3.0 V rail for a wearable ECG and bioimpedance chip. It rai
                +----------------------------------------------+
 ```
 
-Every switch is an sg13_hv device whose gate and well come from its own stage's nodes. Each switch well is switched by the opposite top plate, as the switch itself is, so that a well follows its terminal with the clock phase. The flying, reservoir and output capacitors are cap_cmim, and the divider is rhigh.
+Every switch is an sg13_hv device whose gate and well come from its own stage's nodes. Each switch well is switched by the opposite top plate, as the switch itself is, so that a well follows its terminal with the clock phase. The bottom-plate drivers are limited to a few mA and each n-well is held to its stage output by a cap_cmim, so that in regulation a top plate passes its rail by too little to forward-bias a well by more than 0.3 V. The flying, reservoir and output capacitors are cap_cmim, and the divider is rhigh.
 
 ## 2. Pins
 
