@@ -68,7 +68,7 @@ Mck_n4    strobe    strbn     vss       vss       sg13_lv_nmos  w=0.60u  l=0.13u
 * integrating stage
 * weak tail keeps the pair saturated while it integrates
 Mtail1    tail      strobe    vss       vss       sg13_lv_nmos  w=0.15u  l=2.00u  ng=1
-* 6 um2 a side: 1.6 mV sigma from the kit's Pelgrom figure
+* 3 um2 a side: 2.3 mV sigma from the kit's Pelgrom figure
 Min_t     dt        tap       tail      vss       sg13_lv_nmos  w=3.00u  l=1.00u  ng=2
 Min_r     dr        reference tail      vss       sg13_lv_nmos  w=3.00u  l=1.00u  ng=2
 Mpre_t    dt        strobe    vdd       vdd       sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
