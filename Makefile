@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON  ?= python3
 
-.PHONY: sim test generate build scans unit signoff pending sizing clean
+.PHONY: sim test generate build scans unit signoff pending sizing mismatch crossings clean
 
 SCAN := $(PYTHON) scripts/stress_scan.py
 
@@ -27,13 +27,26 @@ test: build unit signoff pending
 # The device stress scans are typed out from the netlists and committed. The
 # build writes them again under build/ and stops if the committed ones differ.
 
+STARTUP_WINDOWS := --window enlow=0:2u,14u:15u --window startup=2u:10u,15u:16u \
+	--window regulation=10u:14u,16u:22u --window release=22u:24u
+STARTUP_GROUPS  := --group switches=*.xd?.mn[ab],*.xd?.mp[ab],*.xd?.ms*,*.xd?.mpre?,*.xd?.mclamp?,*.xd?.mhol?,*.xd?.xiso? \
+	--group shifters=*.xls?.*
+
 generate:
 	@mkdir -p build/scans
-	$(SCAN) --netlist spice/*.sp --top "xpump clk en vref vout vdd 0 pump" \
+	$(SCAN) --netlist spice/*.sp --top "xpump clk en vref vout vdd 0 pump" $(STARTUP_WINDOWS) $(STARTUP_GROUPS) \
 		--scan build/scans/startup_scan.inc --save build/scans/startup_save.inc
-	$(SCAN) --netlist spice/doubler1.sp --top "xdut ph1 ph1b ph2 ph2b vdd vmid 0 doubler1" \
+	$(SCAN) --netlist spice/lvlshift.sp --top "xdut1 ph1 ph1b p1 p1b vmid 0 lvlshift" \
+		--top "xdut2 ph2 ph2b p2 p2b vmid 0 lvlshift" \
+		--scan build/scans/lvlshift_scan.inc --save build/scans/lvlshift_save.inc
+	$(SCAN) --netlist spice/doubler1.sp spice/doubler2.sp spice/lvlshift.sp \
+		--top "xdut ph1 ph1b ph2 ph2b en vdd vmid 0 doubler1" --top "xls1 ph1 ph1b p1 p1b vmid 0 lvlshift" \
+		--top "xls2 ph2 ph2b p2 p2b vmid 0 lvlshift" --top "xd2 p1 p1b p2 p2b vmid vout 0 doubler2" \
+		--window burst=1u:4.97u --window disable=4.97u:6.5u \
 		--scan build/scans/doubler1_scan.inc --save build/scans/doubler1_save.inc
-	$(SCAN) --netlist spice/doubler2.sp --top "xdut p1 p1b p2 p2b vmid vout 0 doubler2" \
+	$(SCAN) --netlist spice/doubler2.sp spice/lvlshift.sp --top "xls1 ph1 ph1b p1 p1b vmid 0 lvlshift" \
+		--top "xls2 ph2 ph2b p2 p2b vmid 0 lvlshift" --top "xdut p1 p1b p2 p2b vmid vout 0 doubler2" \
+		--window rise=0:2u --window open=2u:6u --window load=6u:12u \
 		--scan build/scans/doubler2_scan.inc --save build/scans/doubler2_save.inc
 
 build: generate
@@ -56,6 +69,20 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Sweeps outside CI
+# ------------------------------------------------------------------------------
+# Twenty fixed-seed mismatch samples of the comparator at each corner, and
+# each block's bench at the off-corner crossings. Their results are kept in
+# doc/mismatch.rst and doc/crossings.rst.
+
+mismatch:
+	signoff sim signoff/pump.toml sense --corner tt,slow,fast --samples 20 -j 4 --out build/mismatch
+
+crossings:
+	signoff sim sweeps/crossings.toml clkgen lvlshift doubler1 doubler2 sense -j 4 \
+		--corner ss_hot,ff_cold,ff_low,ss_high,ss_passive,ff_passive --out build/crossings
 
 # ------------------------------------------------------------------------------
 # Sizing tables

@@ -1,22 +1,24 @@
 startup testbench
 * ==============================================================================
-* startup.sp    Cold start with 30 uA load, then load release
+* startup.sp    Cold start, disable, supply moves and load release
 * ==============================================================================
-.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-15 rshunt=1e10 trtol=1
 
 * ------------------------------------------------------------------------------
 * Supply, clock, enable and reference
 * ------------------------------------------------------------------------------
-* Every node starts discharged. The supply ramps in 1 us with en low, en
-* rises at 2 us, and the 30 uA load is released at 28 us.
-Vdd    svdd  0 pwl(0 0 1u {vdd})
+* Every node starts discharged. The supply ramps in 1 us with en low and en
+* rises at 2 us with 30 uA drawn. en falls for 1 us at 14 us. From 16 us the
+* supply moves to 1.35 V, then to 1.05 V and back, at 0.3 V/us. The load is
+* released at 22 us. Clock and enable follow the supply, as the SoC's would.
+Vdd    svdd  0 pwl(0 0 1u {vdd} 16u {vdd} 17u 1.35 18u 1.35 19u 1.05 20u 1.05 21u {vdd})
 Rdd    svdd  vdd 0.5
 Cdd    vdd   0   1n
-Vclk   sclk  0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
-Bclk   bclk  0 v = v(sclk)*v(vdd)/{vdd}
+Vclk   sclk  0 pulse(0 1 20n 1n 1n 49n 100n)
+Bclk   bclk  0 v = v(sclk)*v(vdd)
 Rclk   bclk  clk 200
-Ven    sen   0 pwl(0 0 2u 0 2.001u {vdd})
-Ren    sen   en 1k
+Ven    sen   0 pwl(0 0 2u 0 2.001u 1 14u 1 14.001u 0 15u 0 15.001u 1)
+Ben    ben   0 v = v(sen)*v(vdd)
+Ren    ben   en 1k
 Vref   sref  0 pwl(0 0 1u 1.2)
 Rref   sref  vref 10k
 Cref   vref  0 1p
@@ -27,14 +29,14 @@ Cref   vref  0 1p
 .include $ROOT/spice/core.sp
 .include $ROOT/spice/pump.sp
 Xpump  clk en vref vout vdd 0 pump
-Vctl   ctl   0 pwl(0 30u 28u 30u 28.01u 0)
+Vctl   ctl   0 pwl(0 30u 22u 30u 22.01u 0)
 Bload  vout  0 i = v(ctl)*tanh(v(vout)/0.2)
 
 .control
 set num_threads=1
 .include $ROOT/benches/startup_save.inc
 save ctl
-tran 1n 32u uic
+tran 1n 24u uic
 .include $ROOT/benches/startup_scan.inc
 linearize v(vout)
 set wr_singlescale

@@ -173,27 +173,164 @@ The second reading gave the three cases below.
      - Still open and listed. The forward bias at start-up is 0.70 to
        0.78 V, see Section 4.
 
-4. Open cases
+4. Review of the first build
+============================
+
+The review of the first build numbered its findings 13 to 27, after the
+twelve of the first review, and the table keeps those numbers. They are
+distinct from cases 13 to 15 above. Results are from the sign-off run of
+this version on the schematic unless marked otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result so far
+   * - 13
+     - The capacitors needed 2.9 times the MIM that the kit's rule MIM.gR
+       allows.
+     - fatal
+     - 160,000 um2 of cap_cmim in the core in 50 um units, 6,667 um2 in the
+       sense block, n-well hold capacitors as HV PMOS capacitors.
+     - The README gives the MIM area of each block. DRC of the drawn core.
+     - Fixed on the schematic. The core is drawn by ``layout/core.py`` and
+       passed DRC in a trial configuration, and its configuration of kind
+       analog is not in CI yet.
+   * - 14
+     - The level shifter's latch nodes are kicked below ground at every
+       input edge.
+     - serious
+     - Charge-cancelling dummies on each latch node.
+     - ``lvlshift`` bench with the junction scan, rows ``shifter_kick`` and
+       ``shifter_wells``. The start-up bench's group ``shifters``.
+     - Fixed. The kick is 100 to 115 mV against 0.2 V.
+   * - 15
+     - The planned start-up fix could not close the wells row.
+     - serious
+     - Stage-1 pull-ups off while en is low, each stage's n-wells fed from
+       its own input, the scan split by window and device group.
+     - ``startup`` with ``well_fwd_<window>_<group>_v``, doubler benches.
+     - Handled, and the wells row is still open and listed, see Section 5.
+   * - 16
+     - The isolated p-wells' junctions were simulated nowhere.
+     - serious
+     - The kit's isolbox on each isolated p-well, its NWell terminal on the
+       same side's n-well.
+     - ``wells`` and efficiency with isolbox, LVS of the drawn core through
+       the kit's KLayout deck.
+     - Fixed in the netlists and simulated. The drawn core's LVS is not in
+       CI yet.
+   * - 17
+     - Comparator mismatch spread the output about 3.5 times the budget.
+     - serious
+     - StrongARM on vmid with a 16 um2 pair, divider units 1 um wide,
+       ``make mismatch`` with 20 samples a corner.
+     - ``sense`` offset, ``make mismatch`` recorded in the mismatch note.
+     - Fixed. 3.62, 3.28 and 3.65 mV at 1 sigma at tt, slow and fast, run
+       with the earlier strobe shifter.
+   * - 18
+     - The start-up row passed a pump that stalls.
+     - serious
+     - Locked row ``startup_final``.
+     - ``startup_final`` at every corner.
+     - Handled. The row is measured wherever the start-up run completes,
+       see Section 5.
+   * - 19
+     - Three project checks could not fail where they should.
+     - serious
+     - Hold check on the mismatch samples with no edge a failure, the
+       second-stage gain read from vin after five time constants, no-load
+       figures that fail without a whole burst period.
+     - ``tests/test_measure_regulation.py``, ``doubler2`` bench,
+       ``holds_30ua``.
+     - Fixed. The tests with a stalled, a dead-clock and a burst-free
+       record pass.
+   * - 20
+     - CI took 47 minutes.
+     - serious
+     - All-MOS dead-time delay in clkgen and no ``trtol=1`` in the
+       whole-pump options.
+     - CI wall time and CPU per simulated microsecond in the README.
+     - Handled, with the figures in the README.
+   * - 21
+     - The measurement tests did not pin the averaging.
+     - minor
+     - Asymmetric sawtooth, varying vdd and a no-edge case, deck
+       measurements that fail when their search finds nothing.
+     - ``tests/test_measure_regulation.py``, ``tests/test_stress_scan.py``.
+     - Fixed.
+   * - 22
+     - Block benches loaded their blocks with ideal stand-ins and ran a
+       stage above its rating.
+     - minor
+     - Each block loaded by its next stage, inputs from the corner, no
+       stage above 3.6 V.
+     - Block benches at every corner.
+     - Fixed.
+   * - 23
+     - A comparator strobed right after each edge sees vout before that
+       edge's transfer lands.
+     - serious
+     - Strobe 20 to 25 ns after each edge, and a clkgen latch that captures
+       run a few ns before the next edge.
+     - ``sense`` prints the strobe delay and the strobe-to-run time,
+       ``clkgen`` the narrowest pulse and lost or double toggles,
+       ``ripple_0ua`` and ``ripple_30ua``.
+     - Fixed. No lost or double toggle at any corner.
+   * - 24
+     - An NMOS gated by the complement of en cannot precharge an n-well to
+       its stage input.
+     - serious
+     - Each stage's n-wells fed from its own input by an HV PMOS gated by
+       its own output.
+     - ``wells`` split by window and group at every corner.
+     - Fixed as planned. The wells row stays open, see Section 5.
+   * - 25
+     - A StrongARM on vdd cannot keep its input pair saturated with its
+       inputs at 1.20 V.
+     - serious
+     - StrongARM precharged and latched from vmid with sg13_hv devices,
+       run held high while vmid is below about 1.5 V.
+     - ``sense`` offset with 20 samples a corner, ``startup_final``, the
+       mean output rows.
+     - Fixed. The double-tail on vdd was tried as a fourth attempt and set
+       aside for its supply current.
+   * - 26
+     - Removing ``trtol=1`` alone left CI near 29 minutes.
+     - serious
+     - Load release left to the start-up bench, a regulation bench of
+       2.5 us at 30 uA and a no-load part.
+     - CI wall time in the README.
+     - Handled, with the figures in the README.
+   * - 27
+     - Disabling the first stage's pull-ups while en is low left one plate
+       floating.
+     - minor
+     - While en is low both pull-downs are on and both pull-ups off.
+     - An en-low pulse from 14 to 15 us in the start-up bench, window
+       ``enlow``.
+     - Fixed in the netlist. The window's figure is in Section 5.
+
+5. Open cases
 =============
 
 Two cases stay open after this round, and both are in ``signoff/pending``.
 
-The first is the well forward bias at start-up (cases 6 and 15). Limiting the
-bottom-plate drive and holding each n-well to its stage output brought the
-doubler benches, which start near regulation, to 0.13 to 0.18 V in the
-first stage and 0.19 to 0.28 V in the second. The start-up bench still shows
-0.70 to 0.78 V in the second stage's switches. One run of the start-up bench
-at typical, made before the comparator change below, kept only the part
-after 12 us, in regulation and through the load release. Its largest
-forward bias was 0.48 V, at the level shifter's latch node falling below
-ground. The planned fix holds every bottom plate low while en is low and
-precharges the n-wells from vdd, then releases them at enable.
+The first is the well forward bias (cases 6 and 15, findings 15 and 24). The
+start-up run at typical gives 0.67 V. The worst junction is not a switch but
+the drain of the comparator's strobe-delay inverter, whose output is kicked
+below ground at every clock edge (failure note 19). The switches reach
+0.53 V in the start-up window, 0.40 V while en is low, 0.23 V in regulation
+and none at the load release, and the level shifters 0.11 V.
 
-The second is the comparator topology. With the first comparator, a
-StrongARM, two of five slow-corner mismatch samples regulated at 3.34 V or
-did not settle, because its input pair had almost no gain before the latch
-with the inputs above vdd. A double-tail comparator replaced it. Its offset
-sigma is 9.5 mV in eight typical samples of the ``sense`` bench, and the
-mean output now stays between 2.958 and 3.116 V over five mismatch samples
-at each corner (case 11). The specification names a StrongARM, so the change
-is listed.
+The second is a simulator stop. ngspice ends 9 of the 18 regulation runs and
+the start-up runs at the slow and fast corners with "timestep too small",
+mostly while the comparator decides, and signoff voids those runs. The rows
+they feed are listed with a reason that starts with 'tool:' and with the
+figures of the runs that completed, all of which are within their limits
+(failure note 18).

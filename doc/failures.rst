@@ -111,3 +111,127 @@ and it was cut to 0.3 um by 0.5 um. With the collapse switch driven by the
 decision alone, the latch never reset at the slow corner, since the held
 decision kept the first-stage drains low. The switch now sits in series with
 a device on strobe.
+
+10. Second stage locked at a low gain
+=====================================
+
+With the first build's second-stage drivers (10 um and 4 um) on switches of
+30 um and 60 um, the doubler2 bench stalled with vout about 1.15 V above
+vmid, a gain of 1.69 at the fast corner and about 1.76 at typical. At each
+edge the switch that is still on holds its top plate against the
+current-limited driver, so the bottom plates swung while the top plates
+stayed put. The drivers were doubled and the switches halved, which gives a
+gain of 1.935 to 1.951 at the three corners.
+
+11. Second-stage switch resistance read from a locked stage
+===========================================================
+
+The first build's doubler2 bench printed switch resistances above 1e7 ohm
+at the fast corner. It started in the locked state of note 10, with vout at
+1.95 vin and the top plates at vin and 1.95 vin, so the two switches that
+it measured never conducted, and the gain read the initial condition. The
+bench now starts vout at vin, reads the gain after five time constants, and
+voids the run unless both top plates still cross mid-level at its end.
+
+12. Level shifter latch kicked below ground
+===========================================
+
+Without a charge-cancelling device the latch node fell 370, 312 and 141 mV
+below ground at the slow, typical and fast corners at every input edge. A
+half-size dummy NMOS on each latch node, gated by the opposite input,
+brought it to 115, 113 and 100 mV. The skew at vmid 1.0 V and the slow
+corner grew from 1.15 to 2.9 ns, and stays at or under 0.5 ns from 1.4 V up.
+
+13. Floating p-wells and a slow n-well precharge while en is low
+================================================================
+
+In a cold start of the core with en low, the isolated p-wells floated up
+through the isolbox junctions to 0.40 to 0.48 V above their top plates, and
+the first n-well precharge device (2 um) lagged the 1 us supply ramp by
+0.59 V. A 4 um clamp from each first-stage p-well to its top plate while en
+is low, and a 32 um precharge device, fixed both.
+
+14. Undefined phase state during the supply ramp
+================================================
+
+With only clocked transmission-gate feedback, the phase state's slave sat
+at mid-supply until vdd reached 0.83 V at the slow corner, because the
+gates do not conduct below about the sum of the thresholds, and both phases
+stayed low until then. A weak keeper that is never switched off, skewed
+low, now sets ph2 high from 0.45 to 0.58 V of supply. A first keeper of
+0.3 um by 0.5 um stopped the slave being written at the slow corner, and
+0.3 um by 1.0 um delayed the state by 0.5 ns on one edge kind. It is
+0.15 um by 1.0 um.
+
+15. Clock generator skew and delay mismatch
+===========================================
+
+The complement skew reached 9.3 ps against an 84 ps edge at the fast
+corner, 11% of the edge. Widening the complement inverter made it worse,
+because the split saw the non-overlap gate's slow edge. A sharpening
+inverter before the split and a small pass gate bring it to 2 to 9 ps. Next-tap
+complements in the edge delay line made the state toggle 0.5 ns later on one
+kind of clock edge than on the other, so each tap now has its own fast
+complement. Dead-time inverters 1.0 um long gave only 2.1 ns at the fast
+corner, and they are 1.2 um long.
+
+16. Double-tail pair in triode from its first strobe
+====================================================
+
+The double-tail comparator on vdd with a 16 um2 pair and 1 um2 release
+devices alternated its decision with the clock phase over about 6 mV of
+input. Between strobes the shared tail leaked up to 1.02 V, within 0.2 V
+of the gates, and on each strobe the drains fell with the tail in 2 ns, so
+the pair never saturated and the decision rested on a few millivolts of
+numerical noise. Release devices of 8 um2 load the drains enough that the
+fall lasts 3 to 4 ns and the alternation is gone, and a 0.15 um by 10 um
+device now holds the tail near its working level between strobes.
+
+17. Latch PMOS weight in the double-tail
+========================================
+
+With a weak latch tail (1 um by 0.5 um) the latch PMOS sat near threshold
+while the release devices let go, and 3 mV in one of their gates moved the
+trip by 11.5 mV at the tap. The offset was 5.3 mV at 1 sigma at typical in
+4 samples. A strong tail (4 um by 0.13 um) starts them in strong inversion,
+the weight falls to 1.7, the decision at the slow corner takes 5 ns less,
+and 8 samples gave 2.8 mV at typical. The cost is about 6 uA of supply
+current.
+
+18. Timestep collapse in whole-pump runs
+=======================================
+
+Whole-pump runs stop with "timestep too small", which ngspice reports in the
+diodes of the first stage's isolbox A, after 50 ns to 20 us depending on the
+bench, corner and comparator. The report names whichever isolbox comes first
+in the netlist, since with the two boxes of the first stage swapped it named
+box B. Of 24 stops, 20 fell between 19 and 36 ns after a clock edge, where
+the comparator is strobed and decides, and the other four 2 to 5 ns after
+one. In the one case probed nothing in the first stage was switching. The double-tail comparator on vdd collapsed as often as
+the StrongARM on vmid, so the comparator's supply domain is not the cause.
+These changes were each tried on one to five collapsing decks and none of
+them held on all of them: gmin of 1e-10 and 1e-9 S, rshunt of 1e9 S, 1e12 S
+or none, abstol of 1e-12 A, vntol of 1e-6 V, itl4 of 100, pivrel of 0.1 and
+0.5, pivtol of 1e-20, trap damping (xmu 0.3), gear at reltol 1e-3, trap
+with trtol=1, trap at reltol 1e-4, an RC filter on the comparator's vmid
+supply, 20 fF on the comparator's latch nodes, ideal resistors in place of
+the divider's rhigh units, resistors from each p-well to its top plate, and
+copies of the isolbox model without its breakdown, reverse leakage, series
+resistance or high-injection terms. Backward Euler ran four collapsing decks
+through and gear at reltol 1e-4 three, at three to five and about two times
+the CPU time. A rerun with gear inside the deck after a stop does not serve,
+since signoff voids a run whose log holds the stop. The start-up and heavy
+benches now run with gear at reltol 1e-4. The regulation bench keeps the
+trapezoidal rule for CPU time, and its runs that stop are listed as open with
+their corner and time. The cause is not found.
+
+19. Strobe-delay node kicked below ground
+=========================================
+
+The start-up bench at typical shows the comparator's strobe-delay node lag
+0.60 to 0.67 V below ground in every window, which forward-biases the drain
+of the long NMOS that drives it. When the clock buffer falls, the gate
+overlap of the two long inverter devices pulls lag down, and the NMOS
+capacitor that loads lag is off near ground, so little holds it. The sense
+bench has no junction scan, so it did not show this. It is not fixed yet. A load that also holds lag near ground,
+such as a PMOS capacitor to vdd beside the NMOS one, is the planned fix.

@@ -19,13 +19,17 @@ The table is a wrdata file written with wr_singlescale and wr_vecnames, with
 the columns time, vout, vmid, ph1, idd, iload, vdd and irev (a name may also
 appear as v(name) or i(name)). idd is the supply current into the pump and
 iload the current drawn from vout, both positive. irev is the current that
-flows backwards from vout into the second stage's top plates, positive. A running cycle is a clock period in
-which ph1 rises through vdd/2. A burst is a run of consecutive running cycles,
-and a burst period runs from the start of one burst to the start of the next.
-Each window's figures are taken over all the whole burst periods inside it.
-A window with no whole burst period falls back to its whole clock periods and
-reports 0 bursts. Every figure is printed as "name = number", or nothing is
-printed and the exit status is 1."""
+flows backwards from vout into the second stage's top plates, positive.
+
+Each clock edge can start one transfer, which toggles the phase state, so a
+transfer is any crossing of ph1 through vdd/2, rising or falling, and the
+transfer slot is half a clock period. A burst is a run of transfers in
+consecutive slots, and a burst period runs from the start of one burst to
+the start of the next. Each window's figures are taken over the whole burst
+periods inside it. A load window with no whole burst period falls back to
+its whole slots and reports 0 bursts. A no-load window with no whole burst
+period, or a load window with no transfer, fails. Every figure is printed
+as "name = number", or nothing is printed and the exit status is 1."""
 
 COLUMNS          = ("time", "vout", "vmid", "ph1", "idd", "iload", "vdd", "irev")
 PERIOD           = 100e-9
@@ -94,67 +98,67 @@ def parse_time(text):
 
 
 # ------------------------------------------------------------------------------
-# Cycles and bursts
+# Transfers and bursts
 # ------------------------------------------------------------------------------
 
-def rising_edges(time, signal, threshold):
-    """Interpolated times at which the signal rises through the threshold."""
+def crossings(time, signal, threshold):
+    """Interpolated times at which the signal crosses the threshold, either way."""
     level = signal - threshold
-    index = numpy.nonzero((level[:-1] < 0) & (level[1:] >= 0))[0]
+    index = numpy.nonzero(((level[:-1] < 0) & (level[1:] >= 0)) | ((level[:-1] >= 0) & (level[1:] < 0)))[0]
     fraction = -level[index] / (level[index + 1] - level[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def burst_starts(edges, record_start, period):
-    """Running cycles that follow at least one skipped cycle."""
+def burst_starts(transfers, record_start, slot):
+    """Transfers that follow at least one skipped slot."""
     starts = []
     previous = None
-    for edge in edges:
+    for transfer in transfers:
         if previous is None:
-            # The record may begin inside a burst, so its first edge counts only after a gap.
-            if edge - record_start > 1.5 * period:
-                starts.append(edge)
-        elif edge - previous > 1.5 * period:
-            starts.append(edge)
-        previous = edge
+            # The record may begin inside a burst, so its first transfer counts only after a gap.
+            if transfer - record_start > 1.5 * slot:
+                starts.append(transfer)
+        elif transfer - previous > 1.5 * slot:
+            starts.append(transfer)
+        previous = transfer
     return numpy.array(starts)
 
 
-def window_span(edges, starts, window, period):
+def window_span(transfers, starts, window, slot, fallback=True):
     """Start, end and burst count of the span measured in a window."""
     low, high = window
     inside = starts[(starts >= low) & (starts <= high)]
     if len(inside) >= 2:
         return inside[0], inside[-1], len(inside) - 1
+    if not fallback:
+        raise MeasureError(f"window {low:g} to {high:g} s holds no whole burst period")
 
-    # Whole clock periods, in the clock's phase where ph1 shows it
+    # Whole slots, in the clock's phase where the transfers show it
     first = low
-    if len(edges):
-        first = edges[0] + math.ceil((low - edges[0]) / period - 1e-6) * period
-    count = math.floor((high - first) / period + 1e-6)
+    if len(transfers):
+        first = transfers[0] + math.ceil((low - transfers[0]) / slot - 1e-6) * slot
+    count = math.floor((high - first) / slot + 1e-6)
     if count < 1:
-        raise MeasureError(f"window {low:g} to {high:g} s holds no whole clock period")
-    return first, first + count * period, 0
+        raise MeasureError(f"window {low:g} to {high:g} s holds no whole transfer slot")
+    return first, first + count * slot, 0
 
 
-def running_share(edges, start, end, period):
-    cycles = round((end - start) / period)
-    running = numpy.count_nonzero((edges >= start - period / 4) & (edges < end - period / 4))
-    return running / cycles
+def running_share(transfers, start, end, slot):
+    slots = round((end - start) / slot)
+    running = numpy.count_nonzero((transfers >= start - slot / 4) & (transfers < end - slot / 4))
+    return running / slots
 
 
-def skipped_near_end(edges, window, period):
-    """True when a clock period in the window's last microsecond had no ph1 pulse."""
+def skipped_near_end(transfers, window, slot):
+    """True when a slot in the window's last microsecond had no transfer."""
     low, high = window
     start = max(low, high - SKIP_SPAN)
-    if not len(edges):
-        return True
-    anchor = edges[0]
-    first = math.ceil((start - anchor) / period - 1e-6)
-    last = math.floor((high - anchor) / period + 1e-6)
+    anchor = transfers[0]
+    first = math.ceil((start - anchor) / slot - 1e-6)
+    last = math.floor((high - anchor) / slot + 1e-6)
     for k in range(first, last + 1):
-        expected = anchor + k * period
-        if not numpy.any(numpy.abs(edges - expected) < period / 4):
+        expected = anchor + k * slot
+        if not numpy.any(numpy.abs(transfers - expected) < slot / 4):
             return True
     return False
 
@@ -187,10 +191,14 @@ def peak_to_peak(time, values, start, end):
 # Figures
 # ------------------------------------------------------------------------------
 
-def measure(table, load, noload, period=PERIOD):
-    """Every figure of the two windows, in print order, and notes for the log."""
+def measure(table, load, noload=None, period=PERIOD, tag="30ua"):
+    """Every figure of the windows, in print order, and notes for the log.
+
+    The load window's figures carry the tag, such as 30ua. Without a no-load
+    window only the load window is measured."""
     time = table["time"]
-    for name, (low, high) in (("load", load), ("no-load", noload)):
+    windows = [("load", load)] + ([("no-load", noload)] if noload is not None else [])
+    for name, (low, high) in windows:
         if not time[0] <= low < high <= time[-1]:
             raise MeasureError(f"{name} window {low:g} to {high:g} s is not inside the record "
                                f"{time[0]:g} to {time[-1]:g} s")
@@ -198,37 +206,42 @@ def measure(table, load, noload, period=PERIOD):
     if step > period / STEPS_PER_PERIOD:
         raise MeasureError(f"sample step {step:g} s is too coarse for a {period:g} s clock")
 
-    edges = rising_edges(time, table["ph1"], table["vdd"] / 2)
-    starts = burst_starts(edges, time[0], period)
+    slot = period / 2
+    transfers = crossings(time, table["ph1"], table["vdd"] / 2)
+    if not numpy.any((transfers >= load[0]) & (transfers <= load[1])):
+        raise MeasureError(f"load window {load[0]:g} to {load[1]:g} s holds no transfer")
+    starts = burst_starts(transfers, time[0], slot)
     notes = []
 
     # Load window
-    start, end, bursts = window_span(edges, starts, load, period)
+    start, end, bursts = window_span(transfers, starts, load, slot)
     if bursts == 0:
-        notes.append(f"load window: no whole burst period, {round((end - start) / period)} clock periods used")
+        notes.append(f"load window: no whole burst period, {round((end - start) / slot)} transfer slots used")
     output_power = time_mean(time, table["vout"] * table["iload"], start, end)
     input_power = time_mean(time, table["vdd"] * table["idd"], start, end)
     if input_power <= 0:
         raise MeasureError("mean supply power in the load window is not positive, check the sign of idd")
     if numpy.any(table["irev"] < 0):
         raise MeasureError("irev is negative, it must hold the backward current alone")
-    running = running_share(edges, start, end, period)
+    running = running_share(transfers, start, end, slot)
+    if running == 0:
+        raise MeasureError("the span measured in the load window holds no transfer")
     reverse_charge = time_mean(time, table["irev"], start, end) * (end - start)
     figures = {
-        "vout_mean_30ua":    time_mean(time, table["vout"], start, end),
-        "ripple_30ua_mv":    peak_to_peak(time, table["vout"], start, end) * 1e3,
-        "efficiency_pct":    output_power / input_power * 100,
-        "skips_30ua":        int(skipped_near_end(edges, load, period)),
-        "bursts_30ua":       bursts,
-        "vmid_mean":         time_mean(time, table["vmid"], start, end),
-        "run_fraction_30ua": running,
-        "reverse_charge_pc": reverse_charge / (running * round((end - start) / period)) * 1e12,
+        f"vout_mean_{tag}":    time_mean(time, table["vout"], start, end),
+        f"ripple_{tag}_mv":    peak_to_peak(time, table["vout"], start, end) * 1e3,
+        "efficiency_pct":      output_power / input_power * 100,
+        f"skips_{tag}":        int(skipped_near_end(transfers, load, slot)),
+        f"bursts_{tag}":       bursts,
+        "vmid_mean":           time_mean(time, table["vmid"], start, end),
+        f"run_fraction_{tag}": running,
+        "reverse_charge_pc":   reverse_charge / (running * round((end - start) / slot)) * 1e12,
     }
+    if noload is None:
+        return figures, notes
 
     # No-load window
-    start, end, bursts = window_span(edges, starts, noload, period)
-    if bursts == 0:
-        notes.append(f"no-load window: no whole burst period, {round((end - start) / period)} clock periods used")
+    start, end, bursts = window_span(transfers, starts, noload, slot, fallback=False)
     supply_current = time_mean(time, table["idd"], start, end)
     if supply_current <= 0:
         raise MeasureError("mean supply current in the no-load window is not positive, check the sign of idd")
@@ -239,6 +252,12 @@ def measure(table, load, noload, period=PERIOD):
         "bursts_0ua":     bursts,
     })
     return figures, notes
+
+
+def tag_name(text):
+    if not re.fullmatch(r"[a-z0-9]+", text):
+        raise argparse.ArgumentTypeError(f"not a plain tag: {text}")
+    return text
 
 
 def table_path(parser, path, name):
@@ -261,9 +280,11 @@ def main(argv=None):
                "--load 2u 14u --noload 17u 32u")
     parser.add_argument("--file", help="table written by the deck, default $SIGNOFF_DIR/regulation.dat")
     parser.add_argument("--load", nargs=2, type=parse_time, required=True, metavar=("START", "STOP"),
-                        help="30 uA window, in seconds (suffixes f p n u m allowed)")
-    parser.add_argument("--noload", nargs=2, type=parse_time, required=True, metavar=("START", "STOP"),
-                        help="no-load window, in seconds")
+                        help="loaded window, in seconds (suffixes f p n u m allowed)")
+    parser.add_argument("--noload", nargs=2, type=parse_time, metavar=("START", "STOP"),
+                        help="no-load window, in seconds; without it only the load window is measured")
+    parser.add_argument("--tag", default="30ua", type=tag_name,
+                        help="suffix of the load window's figures, default 30ua")
     parser.add_argument("--period", type=parse_time, default=PERIOD, help="clock period, default 100n")
     arguments = parser.parse_args(argv)
 
@@ -271,7 +292,8 @@ def main(argv=None):
 
     try:
         table = read_table(path, COLUMNS)
-        figures, notes = measure(table, tuple(arguments.load), tuple(arguments.noload), arguments.period)
+        noload = tuple(arguments.noload) if arguments.noload else None
+        figures, notes = measure(table, tuple(arguments.load), noload, arguments.period, arguments.tag)
     except MeasureError as error:
         print(f"measure_regulation: {error}", file=sys.stderr)
         return 1

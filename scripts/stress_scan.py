@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import fnmatch
 import re
 import sys
 from dataclasses import dataclass, field
@@ -19,7 +20,14 @@ It prints vpair_max_v, the largest |V(a) - V(b)| over every distinct terminal
 pair of every device, and well_fwd_max_v, the largest forward bias of any MOS
 source or drain junction against its body, never below 0. An echo line names
 the device and pins behind each figure. The save file holds the matching save
-commands and goes before tran."""
+commands and goes before tran.
+
+Each --window NAME=START:STOP (several spans joined by commas) adds
+well_fwd_NAME_v, the worst forward bias inside its spans. Each --group
+NAME=PATTERN,... takes the devices whose instance path matches a pattern
+(shell style), and adds well_fwd_GROUP_v over the record and
+well_fwd_WINDOW_GROUP_v in each window. Devices in no group fall into the
+group other. A window outside the record makes the scan fail in ngspice."""
 
 # ------------------------------------------------------------------------------
 # Kit devices
@@ -35,14 +43,18 @@ KIT_DEVICES   = {
     "rhigh":        ("passive", ("1", "2", "bn")),
     "rppd":         ("passive", ("1", "2", "bn")),
     "rsil":         ("passive", ("1", "2", "bn")),
+    "isolbox":      ("isolbox", ("isosub", "nwell", "bn")),
 }
 TWO_PINS      = ("1", "2")
 GROUND        = "0"
 IGNORED_CARDS = {".param", ".global", ".model", ".func", ".option", ".options", ".include", ".inc",
                  ".lib", ".temp", ".ic", ".nodeset", ".end", ".csparam"}
-RESERVED      = {"stress_scan_value", "vpair_max_v", "well_fwd_max_v"}
+RESERVED      = {"stress_scan_value", "stress_scan_difference", "vpair_max_v", "well_fwd_max_v"}
 NODE_NAME     = re.compile(r"[a-z0-9_]+")
+LABEL_NAME    = re.compile(r"[a-z][a-z0-9]*")
+OTHER_GROUP   = "other"
 SAVE_PER_LINE = 8
+SUFFIXES      = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 class ScanError(Exception):
@@ -70,6 +82,78 @@ class Device:
     kind: str
     pins: tuple
     nets: tuple
+
+
+@dataclass
+class Window:
+    name: str
+    spans: tuple
+
+
+@dataclass
+class Group:
+    name: str
+    patterns: tuple
+
+
+# ------------------------------------------------------------------------------
+# Windows and groups
+# ------------------------------------------------------------------------------
+
+def parse_time(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)s?", text.strip().lower())
+    if not match:
+        raise ScanError(f"not a time: {text}")
+    return float(match[1]) * SUFFIXES[match[2]]
+
+
+def parse_label(text, kind):
+    name, separator, value = text.partition("=")
+    name = name.strip().lower()
+    if not separator or not value.strip():
+        raise ScanError(f"{kind} '{text}' needs NAME=VALUE")
+    if not LABEL_NAME.fullmatch(name) or name in ("max", OTHER_GROUP):
+        raise ScanError(f"{kind} name '{name}' must be a plain word other than max and {OTHER_GROUP}")
+    return name, value
+
+
+def parse_window(text):
+    name, value = parse_label(text, "window")
+    spans = []
+    for span in value.split(","):
+        start, separator, stop = span.partition(":")
+        if not separator:
+            raise ScanError(f"window {name}: span '{span}' needs START:STOP")
+        start, stop = parse_time(start), parse_time(stop)
+        if not 0 <= start < stop:
+            raise ScanError(f"window {name}: span '{span}' does not run forward from 0 or later")
+        spans.append((start, stop))
+    return Window(name, tuple(spans))
+
+
+def parse_group(text):
+    name, value = parse_label(text, "group")
+    patterns = tuple(pattern.strip().lower() for pattern in value.split(",") if pattern.strip())
+    if not patterns:
+        raise ScanError(f"group {name} has no pattern")
+    return Group(name, patterns)
+
+
+def group_of(path, groups):
+    """The first group with a pattern that matches the device path, else other."""
+    for group in groups:
+        if any(fnmatch.fnmatchcase(path, pattern) for pattern in group.patterns):
+            return group.name
+    return OTHER_GROUP
+
+
+def check_labels(windows, groups, devices):
+    names = [window.name for window in windows] + [group.name for group in groups]
+    if len(set(names)) != len(names):
+        raise ScanError("window and group names must all differ")
+    for group in groups:
+        if not any(group_of(device.path, [group]) == group.name for device in devices):
+            raise ScanError(f"group {group.name} matches no device")
 
 
 # ------------------------------------------------------------------------------
@@ -253,9 +337,18 @@ def terminal_pairs(devices):
 
 
 def junctions(devices):
-    """MOS source and drain junctions keyed (anode, cathode), with the first device that has each."""
+    """Well junctions keyed (anode, cathode), with the first device that has each.
+
+    A MOS device has its source and drain junctions. An isolbox has the
+    isolated p-well and the substrate, each against its n-type buried layer."""
     found = {}
     for device in devices:
+        if device.kind == "isolbox":
+            pwell, buried, substrate = device.nets
+            for pin, net in (("isosub", pwell), ("bn", substrate)):
+                if net != buried:
+                    found.setdefault((net, buried), (device.path, f"{pin}-nwell", net, buried))
+            continue
         if device.kind not in ("nmos", "pmos"):
             continue
         drain, _, source, body = device.nets
@@ -313,9 +406,71 @@ def section(title):
     return ["", rule, f"* {title}", rule]
 
 
-def scan_lines(name, netlists, top_lines, devices, pairs, diodes):
+def window_masks(windows):
+    """Mask and floor vectors of each window, with a check that it holds samples."""
+    lines = []
+    for window in windows:
+        spans = " or ".join(f"((time ge {start:.6g}) and (time lt {stop:.6g}))" for start, stop in window.spans)
+        lines += [
+            f"let stress_scan_mask_{window.name} = {spans}",
+            f"let stress_scan_floor_{window.name} = -100*(1-stress_scan_mask_{window.name})",
+            f"if vecmax(stress_scan_mask_{window.name}) < 1",
+            f'  echo "stress scan: window {window.name} holds no sample"',
+            f"  let stress_scan_value = stress_scan_window_{window.name}_is_empty",
+            "end",
+        ]
+    return lines
+
+
+def junction_lines(diodes, windows, groups, group_names):
+    """Worst forward bias over the record, in each window and in each group."""
+    figures = ["well_fwd_max_v"]
+    figures += [f"well_fwd_{window.name}_v" for window in windows]
+    if groups:
+        figures += [f"well_fwd_{group}_v" for group in group_names]
+        figures += [f"well_fwd_{window.name}_{group}_v" for window in windows for group in group_names]
+    labels = {figure: figure.replace("well_fwd_", "well_worst_").removesuffix("_v") for figure in figures}
+
+    lines = window_masks(windows)
+    for figure in figures:
+        lines += [f"let {figure} = 0", f'set {labels[figure]} = "none"']
+
+    def update(figure, label_text):
+        return [f"if stress_scan_value > {figure}",
+                f"  let {figure} = stress_scan_value",
+                f'  set {labels[figure]} = "{label_text}"',
+                "end"]
+
+    for path, pins, first, second in diodes.values():
+        text = f"{path} {pins} ({first}, {second})"
+        group = group_of(path, groups)
+        lines += [f"let stress_scan_difference = {difference(first, second)}",
+                  "let stress_scan_value = vecmax(stress_scan_difference)"]
+        lines += update("well_fwd_max_v", text)
+        if groups:
+            lines += update(f"well_fwd_{group}_v", text)
+        for window in windows:
+            lines.append(f"let stress_scan_value = vecmax(stress_scan_difference*stress_scan_mask_{window.name}"
+                         f" + stress_scan_floor_{window.name})")
+            lines += update(f"well_fwd_{window.name}_v", text)
+            if groups:
+                lines += update(f"well_fwd_{window.name}_{group}_v", text)
+
+    for figure in figures:
+        where = figure.removeprefix("well_fwd_").removesuffix("_v")
+        lines.append(f'echo "well worst {where}: ${labels[figure]} at $&{figure} V"')
+    lines += [f'echo "{figure} = $&{figure}"' for figure in figures]
+    return lines
+
+
+def scan_lines(name, netlists, top_lines, devices, pairs, diodes, windows=(), groups=()):
     lines = header(name, "Generated device stress scan, do not edit", netlists, top_lines)
     lines.append(f"* {len(devices)} devices, {len(pairs)} terminal pairs, {len(diodes)} junctions")
+    for window in windows:
+        spans = ", ".join(f"{start:g} to {stop:g} s" for start, stop in window.spans)
+        lines.append(f"* Window {window.name}: {spans}")
+    for group in groups:
+        lines.append(f"* Group {group.name}: {' '.join(group.patterns)}")
 
     lines += section("Terminal pairs")
     lines += reduction("vpair_max_v", "vpair_worst", pairs,
@@ -325,9 +480,15 @@ def scan_lines(name, netlists, top_lines, devices, pairs, diodes):
 
     # Junctions start from 0 so a reverse-biased design reports 0
     lines += section("Junction forward bias")
-    lines += reduction("well_fwd_max_v", "well_worst", diodes, difference)
-    lines += ['echo "well worst: $well_worst at $&well_fwd_max_v V"',
-              'echo "well_fwd_max_v = $&well_fwd_max_v"']
+    if not windows and not groups:
+        lines += reduction("well_fwd_max_v", "well_worst", diodes, difference)
+        lines += ['echo "well worst: $well_worst at $&well_fwd_max_v V"',
+                  'echo "well_fwd_max_v = $&well_fwd_max_v"']
+        return lines
+    group_names = [group.name for group in groups]
+    if groups and any(group_of(entry[0], groups) == OTHER_GROUP for entry in diodes.values()):
+        group_names.append(OTHER_GROUP)
+    lines += junction_lines(diodes, windows, groups, group_names)
     return lines
 
 
@@ -340,7 +501,7 @@ def save_lines(name, netlists, top_lines, pairs, diodes):
     return lines
 
 
-def generate(netlists, top_lines, scan_name="scan.inc", save_name="save.inc"):
+def generate(netlists, top_lines, scan_name="scan.inc", save_name="save.inc", windows=(), groups=()):
     """Return the scan and save files' text for a design and its top lines."""
     subcircuits, global_nets = read_netlists(netlists)
     devices = expand(subcircuits, global_nets, top_lines)
@@ -348,7 +509,8 @@ def generate(netlists, top_lines, scan_name="scan.inc", save_name="save.inc"):
     diodes = junctions(devices)
     if not pairs:
         raise ScanError("no terminal pair on distinct nets")
-    scan = scan_lines(scan_name, netlists, top_lines, devices, pairs, diodes)
+    check_labels(windows, groups, devices)
+    scan = scan_lines(scan_name, netlists, top_lines, devices, pairs, diodes, windows, groups)
     save = save_lines(save_name, netlists, top_lines, pairs, diodes)
     return "\n".join(scan) + "\n", "\n".join(save) + "\n"
 
@@ -372,11 +534,18 @@ def main(argv=None):
                         help="control lines to place after tran")
     parser.add_argument("--save", required=True, metavar="OUT",
                         help="save commands to place before tran")
+    parser.add_argument("--window", action="append", default=[], metavar="NAME=START:STOP[,START:STOP]",
+                        help="time spans of a named window, repeat for more windows")
+    parser.add_argument("--group", action="append", default=[], metavar="NAME=PATTERN[,PATTERN]",
+                        help="device paths of a named group, repeat for more groups")
     arguments = parser.parse_args(argv)
 
     netlists = sorted(arguments.netlist)
     try:
-        scan, save = generate(netlists, arguments.top, Path(arguments.scan).name, Path(arguments.save).name)
+        windows = [parse_window(text) for text in arguments.window]
+        groups = [parse_group(text) for text in arguments.group]
+        scan, save = generate(netlists, arguments.top, Path(arguments.scan).name, Path(arguments.save).name,
+                              windows, groups)
     except ScanError as error:
         print(f"stress_scan: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,11 @@
 * ==============================================================================
-* clkgen.sp    Gated non-overlapping two-phase clock generator
+* clkgen.sp    Per-edge gated non-overlapping two-phase clock generator
 * ==============================================================================
+* Each edge of clk, rising or falling, may toggle the phase state once. A
+* capture latch closes on the edge and holds run and en. A tick a little
+* later toggles the state if the held value is high, and the latch opens
+* again only after the tick has ended. A late decision therefore repeats the
+* previous one and can never cut a phase.
 
 .subckt clkgen clk en run ph1 ph1b ph2 ph2b vdd vss
 
@@ -8,136 +13,211 @@
 * Input buffer
 * ------------------------------------------------------------------------------
 
-* minimum inverters, 0.5 uA idle at tt with the late clock and latch
+* small, it drives only the delay line and the close gate
 Mclk_p1   clkn   clk    vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
 Mclk_n1   clkn   clk    vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-Mclk_p2   clke   clkn   vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-Mclk_n2   clke   clkn   vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mclk_p2   edge0  clkn   vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+Mclk_n2   edge0  clkn   vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 
 * ------------------------------------------------------------------------------
-* Late clock
+* Edge delay line
 * ------------------------------------------------------------------------------
-* The gate opens on a copy of the clock delayed on its rising edge only, so
-* the latch has closed and settled before the gated clock can rise.
+* Long-channel inverters of 0.5 to 0.6 ns each over the corners. The tick
+* rises with edge2, 1.0 to 1.9 ns after the clock edge and at least 0.8 ns
+* after the capture latch has closed, and falls with edge6. The latch stays
+* closed until edge8, 3.8 to 5.4 ns after the edge and long before the
+* comparator can decide.
 
-* four 0.5 um inverters, about 1 ns at tt
-Mdl_p1    dl1    clke   vdd    vdd    sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
-Mdl_n1    dl1    clke   vss    vss    sg13_lv_nmos  w=0.15u  l=0.50u  ng=1
-Mdl_p2    dl2    dl1    vdd    vdd    sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
-Mdl_n2    dl2    dl1    vss    vss    sg13_lv_nmos  w=0.15u  l=0.50u  ng=1
-Mdl_p3    dl3    dl2    vdd    vdd    sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
-Mdl_n3    dl3    dl2    vss    vss    sg13_lv_nmos  w=0.15u  l=0.50u  ng=1
-Mdl_p4    clkd   dl3    vdd    vdd    sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
-Mdl_n4    clkd   dl3    vss    vss    sg13_lv_nmos  w=0.15u  l=0.50u  ng=1
+* 1 um long: 2 um stages gave 0.8 ns between rising and falling clock edges
+Mdl_p1    edge1  edge0  vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.00u  ng=1
+Mdl_n1    edge1  edge0  vss    vss    sg13_lv_nmos  w=0.15u  l=1.00u  ng=1
+Mdl_p2    edge2  edge1  vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.00u  ng=1
+Mdl_n2    edge2  edge1  vss    vss    sg13_lv_nmos  w=0.15u  l=1.00u  ng=1
+Mdl_p3    edge3  edge2  vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.00u  ng=1
+Mdl_n3    edge3  edge2  vss    vss    sg13_lv_nmos  w=0.15u  l=1.00u  ng=1
+Mdl_p4    edge4  edge3  vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.00u  ng=1
+Mdl_n4    edge4  edge3  vss    vss    sg13_lv_nmos  w=0.15u  l=1.00u  ng=1
+Mdl_p5    edge5  edge4  vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.00u  ng=1
+Mdl_n5    edge5  edge4  vss    vss    sg13_lv_nmos  w=0.15u  l=1.00u  ng=1
+Mdl_p6    edge6  edge5  vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.00u  ng=1
+Mdl_n6    edge6  edge5  vss    vss    sg13_lv_nmos  w=0.15u  l=1.00u  ng=1
+Mdl_p7    edge7  edge6  vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.00u  ng=1
+Mdl_n7    edge7  edge6  vss    vss    sg13_lv_nmos  w=0.15u  l=1.00u  ng=1
+Mdl_p8    edge8  edge7  vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.00u  ng=1
+Mdl_n8    edge8  edge7  vss    vss    sg13_lv_nmos  w=0.15u  l=1.00u  ng=1
 
-* clkl = clke and clkd
-Mla_p1    clkln  clke   vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-Mla_p2    clkln  clkd   vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-Mla_n1    clkln  clke   la1    vss    sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
-Mla_n2    la1    clkd   vss    vss    sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
-Mla_p3    clkl   clkln  vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-Mla_n3    clkl   clkln  vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+* fast complements of the taps, minimum size
+Mtp_p2    edge2b edge2  vdd    vdd    sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
+Mtp_n2    edge2b edge2  vss    vss    sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
+Mtp_p6    edge6b edge6  vdd    vdd    sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
+Mtp_n6    edge6b edge6  vss    vss    sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
+Mtp_p8    edge8b edge8  vdd    vdd    sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
+Mtp_n8    edge8b edge8  vss    vss    sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 
 * ------------------------------------------------------------------------------
-* Gating latch
+* Edge pulses
 * ------------------------------------------------------------------------------
-* Transparent only while both clke and clkl are low: it closes on the early
-* clock and opens after the late clock has already shut the gate.
+* Each pulse is a xor of two taps of one polarity, built as not (a.b + a'.b').
+* Only one input moves at a time, so a complement that lags or leads its tap
+* cannot glitch the output.
 
-* open = not (clke or clkl)
-Mop_p1    op1    clke   vdd    vdd    sg13_lv_pmos  w=1.20u  l=0.13u  ng=1
-Mop_p2    open   clkl   op1    vdd    sg13_lv_pmos  w=1.20u  l=0.13u  ng=1
-Mop_n1    open   clke   vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-Mop_n2    open   clkl   vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-Mop_p3    openb  open   vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-Mop_n3    openb  open   vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+* close = edge0 xor edge8, minimum size with the PMOS twice as wide
+Mcl_p1    cl1    edge0  vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+Mcl_p2    cl1    edge8  vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+Mcl_p3    close  clkn   cl1    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+Mcl_p4    close  edge8b cl1    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+Mcl_n1    close  edge0  cl2    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mcl_n2    cl2    edge8  vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+* The sharp clkn drives the lower device, so its falling edge cannot kick
+* the stack node below ground while both devices are off.
+Mcl_n3    close  edge8b cl3    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mcl_n4    cl3    clkn   vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mcl_p5    closeb close  vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+Mcl_n5    closeb close  vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 
-* data = run and en
-Mdt_p1    datan  run    vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-Mdt_p2    datan  en     vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-Mdt_n1    datan  run    dt1    vss    sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
-Mdt_n2    dt1    en     vss    vss    sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
+* tick = edge2 xor edge6
+Mtk_p1    tk1    edge2  vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+Mtk_p2    tk1    edge6  vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+Mtk_p3    tick   edge2b tk1    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+Mtk_p4    tick   edge6b tk1    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+Mtk_n1    tick   edge2  tk2    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mtk_n2    tk2    edge6  vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mtk_n3    tick   edge2b tk3    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mtk_n4    tk3    edge6b vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+
+* ------------------------------------------------------------------------------
+* Capture latch
+* ------------------------------------------------------------------------------
+* Transparent while close is low. The storage inverter is skewed so that the
+* latch powers up holding a low. With en low the latch follows a low data
+* input, so no tick passes.
+
+* data = run and en, minimum NAND for a light load on both pins
+Mdt_p1    datan  run    vdd    vdd    sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
+Mdt_p2    datan  en     vdd    vdd    sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
+Mdt_n1    datan  run    dt1    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mdt_n2    dt1    en     vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 Mdt_p3    data   datan  vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
 Mdt_n3    data   datan  vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 
 * input pass gate
-Mlt_n1    data   open   mem    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-Mlt_p1    data   openb  mem    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+Mcp_n1    data   closeb mem    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mcp_p1    data   close  mem    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
 
-* storage loop
-Mlt_p2    memb   mem    vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-Mlt_n2    memb   mem    vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-Mlt_p3    hold   memb   vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-Mlt_n3    hold   memb   vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-Mlt_n4    hold   openb  mem    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-Mlt_p4    hold   open   mem    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+* storage loop, memb pulled up harder than down
+Mcp_p2    memb   mem    vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+Mcp_n2    memb   mem    vss    vss    sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
+Mcp_p3    go     memb   vdd    vdd    sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
+Mcp_n3    go     memb   vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mcp_n4    go     close  mem    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mcp_p4    go     closeb mem    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
 
 * ------------------------------------------------------------------------------
-* Clock gate
+* Gated tick
 * ------------------------------------------------------------------------------
+* go is held from the edge until after the tick, so the gated tick is either
+* the whole tick or nothing.
 
-Mgt_p1    gateb  clkl   vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-Mgt_p2    gateb  hold   vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-Mgt_n1    gateb  clkl   gt1    vss    sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
-Mgt_n2    gt1    hold   vss    vss    sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
-Mgt_p3    gate   gateb  vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-Mgt_n3    gate   gateb  vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mgt_p1    toggleb tick  vdd    vdd    sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
+Mgt_p2    toggleb go    vdd    vdd    sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
+Mgt_n1    toggleb tick  gt1    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mgt_n2    gt1    go     vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+* skewed low, so toggle stays low while the supply rises
+* It drives the four transmission gates of the flip-flop.
+Mgt_p3    toggle toggleb vdd   vdd    sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
+Mgt_n3    toggle toggleb vss   vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+
+* ------------------------------------------------------------------------------
+* Phase state
+* ------------------------------------------------------------------------------
+* Master-slave flip-flop on toggle, its input taken from its own output. A
+* weak keeper, never switched off, closes the slave's loop while the supply
+* is still too low for the transmission gates, and its skew sets the state
+* low, ph2 high.
+
+* master, transparent while toggle is low
+Mms_n1    statef toggleb mst   vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mms_p1    statef toggle mst    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+Mms_p2    mstb   mst    vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+Mms_n2    mstb   mst    vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mms_p3    mstf   mstb   vdd    vdd    sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
+Mms_n3    mstf   mstb   vss    vss    sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
+Mms_n4    mstf   toggle mst    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mms_p4    mstf   toggleb mst   vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+
+* slave, transparent while toggle is high
+Msl_n1    mstb   toggle state  vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Msl_p1    mstb   toggleb state vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+Msl_p2    stateb state  vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+Msl_n2    stateb state  vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Msl_p3    statef stateb vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+Msl_n3    statef stateb vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Msl_n4    statef toggleb state vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Msl_p4    statef toggle state  vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+* keeper, weak and skewed low
+* About an eighth of the writing path, so a write is not slowed. Twice
+* this width in the NMOS delayed the state by 0.5 ns at the slow corner.
+Msl_p5    state  stateb vdd    vdd    sg13_lv_pmos  w=0.15u  l=1.00u  ng=1
+Msl_n5    state  stateb vss    vss    sg13_lv_nmos  w=0.15u  l=1.00u  ng=1
 
 * ------------------------------------------------------------------------------
 * Non-overlap
 * ------------------------------------------------------------------------------
-* Each phase may rise only when the gated clock asks for it and the other
-* phase, seen at its own output through an RC delay, has fallen.
+* A phase falls as soon as the state leaves it, and rises only when the
+* delayed state has arrived as well. Both phases then pass equal output
+* paths, so the gap between them is the delay of one line.
 
-* start1 = not (gateb or late2)
-Mno_p1    no1    gateb  vdd    vdd    sg13_lv_pmos  w=1.20u  l=0.13u  ng=1
-Mno_p2    start1 late2  no1    vdd    sg13_lv_pmos  w=1.20u  l=0.13u  ng=1
-Mno_n1    start1 gateb  vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-Mno_n2    start1 late2  vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+* start1 = not (stateb or delayedb), series PMOS four times the NMOS
+Mno_p1    no1    stateb vdd    vdd    sg13_lv_pmos  w=1.20u  l=0.13u  ng=1
+Mno_p2    start1 delayedb no1  vdd    sg13_lv_pmos  w=1.20u  l=0.13u  ng=1
+Mno_n1    start1 stateb vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mno_n2    start1 delayedb vss  vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 
-* start2 = not (gate or late1)
-Mno_p3    no2    gate   vdd    vdd    sg13_lv_pmos  w=1.20u  l=0.13u  ng=1
-Mno_p4    start2 late1  no2    vdd    sg13_lv_pmos  w=1.20u  l=0.13u  ng=1
-Mno_n3    start2 gate   vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-Mno_n4    start2 late1  vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+* start2 = not (statef or delayed)
+Mno_p3    no2    statef vdd    vdd    sg13_lv_pmos  w=1.20u  l=0.13u  ng=1
+Mno_p4    start2 delayed no2   vdd    sg13_lv_pmos  w=1.20u  l=0.13u  ng=1
+Mno_n3    start2 statef vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mno_n4    start2 delayed vss   vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 
 * ------------------------------------------------------------------------------
-* Dead-time delays
+* Dead-time delay line
 * ------------------------------------------------------------------------------
-* The resistor falls and the MIM rises in value at the slow corner, so the
-* RC spread alone is about 0.7 to 1.25 of typical. The detector trips above
-* mid-swing. A 2 um detector PMOS moved all three corners by 0.6 ns alike.
+* Five long-channel inverters from the state. Mobility and threshold move
+* the other way with temperature at this length, so the delay changes little
+* between the corners: the dead time is 2.7 ns at least at fast and 3.6 ns
+* at most at slow.
 
-* 31 um rhigh and 30 fF: dead time 3.3, 3.9, 4.9 ns at fast, tt, slow
-XRd1      ph1b   rc1    vss           rhigh         w=0.50u  l=31u
-XCd1      rc1    vss                  cap_cmim      w=4.5u   l=4.5u
-Mdd_p1    det1   rc1    vdd    vdd    sg13_lv_pmos  w=1.00u  l=0.13u  ng=1
-Mdd_n1    det1   rc1    vss    vss    sg13_lv_nmos  w=0.15u  l=1.00u  ng=1
-Mdd_p2    det1b  det1   vdd    vdd    sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
-Mdd_n2    det1b  det1   vss    vss    sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
-Mdd_p3    late1  det1b  vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-Mdd_n3    late1  det1b  vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+* 1.2 um long, for 2.7 ns at fast
+Mdd_p1    dd1    stateb vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.20u  ng=1
+Mdd_n1    dd1    stateb vss    vss    sg13_lv_nmos  w=0.15u  l=1.20u  ng=1
+Mdd_p2    dd2    dd1    vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.20u  ng=1
+Mdd_n2    dd2    dd1    vss    vss    sg13_lv_nmos  w=0.15u  l=1.20u  ng=1
+Mdd_p3    dd3    dd2    vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.20u  ng=1
+Mdd_n3    dd3    dd2    vss    vss    sg13_lv_nmos  w=0.15u  l=1.20u  ng=1
+Mdd_p4    dd4    dd3    vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.20u  ng=1
+Mdd_n4    dd4    dd3    vss    vss    sg13_lv_nmos  w=0.15u  l=1.20u  ng=1
+Mdd_p5    delayed dd4   vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.20u  ng=1
+Mdd_n5    delayed dd4   vss    vss    sg13_lv_nmos  w=0.15u  l=1.20u  ng=1
 
-XRd2      ph2b   rc2    vss           rhigh         w=0.50u  l=31u
-XCd2      rc2    vss                  cap_cmim      w=4.5u   l=4.5u
-Mdd_p4    det2   rc2    vdd    vdd    sg13_lv_pmos  w=1.00u  l=0.13u  ng=1
-Mdd_n4    det2   rc2    vss    vss    sg13_lv_nmos  w=0.15u  l=1.00u  ng=1
-Mdd_p5    det2b  det2   vdd    vdd    sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
-Mdd_n5    det2b  det2   vss    vss    sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
-Mdd_p6    late2  det2b  vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-Mdd_n6    late2  det2b  vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+* fast complement, minimum size
+Mdd_p6    delayedb delayed vdd vdd    sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
+Mdd_n6    delayedb delayed vss vss    sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 
 * ------------------------------------------------------------------------------
 * Phase 1 output
 * ------------------------------------------------------------------------------
-* The true side passes a transmission gate where the complement side has an
-* inverter, so both pairs of output inverters switch together. The pairs
-* cross within 11 ps at every corner.
+* The non-overlap gate's slow edge is first sharpened. Then the complement
+* side passes a transmission gate where the true side has an inverter, so
+* both pairs of output inverters switch together.
 
-Mo1_n1    s1t    vdd    start1 vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-Mo1_p1    s1t    vss    start1 vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-Mo1_p2    s1c    start1 vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-Mo1_n2    s1c    start1 vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+* sharpening inverter
+Mo1_p0    sharp1 start1 vdd   vdd    sg13_lv_pmos  w=1.20u  l=0.13u  ng=1
+Mo1_n0    sharp1 start1 vss   vss    sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
+* narrow pass gate, sized so that the pairs cross within 9 ps at every corner
+Mo1_n1    s1c    vdd    sharp1 vss    sg13_lv_nmos  w=0.25u  l=0.13u  ng=1
+Mo1_p1    s1c    vss    sharp1 vdd    sg13_lv_pmos  w=0.45u  l=0.13u  ng=1
+Mo1_p2    s1t    sharp1 vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+Mo1_n2    s1t    sharp1 vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 
 * taper of about 4
 Mo1_p3    m1c    s1t    vdd    vdd    sg13_lv_pmos  w=2.00u  l=0.13u  ng=1
@@ -145,7 +225,8 @@ Mo1_n3    m1c    s1t    vss    vss    sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
 Mo1_p4    m1t    s1c    vdd    vdd    sg13_lv_pmos  w=2.00u  l=0.13u  ng=1
 Mo1_n4    m1t    s1c    vss    vss    sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
 
-* 4 um and 8 um in two fingers: 0.43 ns edge into 0.3 pF at the slow corner
+* 8 um and 4 um in two fingers: 0.18 ns edge at the slow corner into 0.1 pF
+* and a level shifter
 Mo1_p5    ph1    m1c    vdd    vdd    sg13_lv_pmos  w=8.00u  l=0.13u  ng=2
 Mo1_n5    ph1    m1c    vss    vss    sg13_lv_nmos  w=4.00u  l=0.13u  ng=2
 Mo1_p6    ph1b   m1t    vdd    vdd    sg13_lv_pmos  w=8.00u  l=0.13u  ng=2
@@ -154,18 +235,20 @@ Mo1_n6    ph1b   m1t    vss    vss    sg13_lv_nmos  w=4.00u  l=0.13u  ng=2
 * ------------------------------------------------------------------------------
 * Phase 2 output
 * ------------------------------------------------------------------------------
+* Sized as phase 1.
 
-Mo2_n1    s2t    vdd    start2 vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-Mo2_p1    s2t    vss    start2 vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-Mo2_p2    s2c    start2 vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-Mo2_n2    s2c    start2 vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Mo2_p0    sharp2 start2 vdd   vdd    sg13_lv_pmos  w=1.20u  l=0.13u  ng=1
+Mo2_n0    sharp2 start2 vss   vss    sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
+Mo2_n1    s2c    vdd    sharp2 vss    sg13_lv_nmos  w=0.25u  l=0.13u  ng=1
+Mo2_p1    s2c    vss    sharp2 vdd    sg13_lv_pmos  w=0.45u  l=0.13u  ng=1
+Mo2_p2    s2t    sharp2 vdd    vdd    sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+Mo2_n2    s2t    sharp2 vss    vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 
 Mo2_p3    m2c    s2t    vdd    vdd    sg13_lv_pmos  w=2.00u  l=0.13u  ng=1
 Mo2_n3    m2c    s2t    vss    vss    sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
 Mo2_p4    m2t    s2c    vdd    vdd    sg13_lv_pmos  w=2.00u  l=0.13u  ng=1
 Mo2_n4    m2t    s2c    vss    vss    sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
 
-* sized as phase 1
 Mo2_p5    ph2    m2c    vdd    vdd    sg13_lv_pmos  w=8.00u  l=0.13u  ng=2
 Mo2_n5    ph2    m2c    vss    vss    sg13_lv_nmos  w=4.00u  l=0.13u  ng=2
 Mo2_p6    ph2b   m2t    vdd    vdd    sg13_lv_pmos  w=8.00u  l=0.13u  ng=2

@@ -9,18 +9,25 @@
 * ------------------------------------------------------------------------------
 * Bottom-plate drivers, sg13_hv on vmid
 * ------------------------------------------------------------------------------
-* About 1.5 mA of drive, so a conducting top plate passes its rail by less
-* than Ron*I = 0.3 V and the well selectors keep up with it.
-Mpad   bota p1b  vmid vmid sg13_hv_pmos w=10u  l=0.4u  ng=2
-Mnad   bota p2   vss  vss  sg13_hv_nmos w=4u   l=0.45u ng=1
-Mpbd   botb p2b  vmid vmid sg13_hv_pmos w=10u  l=0.4u  ng=2
-Mnbd   botb p1   vss  vss  sg13_hv_nmos w=4u   l=0.45u ng=1
+* The drive is held to a few mA, so a conducting top plate passes its rail
+* by less than Ron*I and the well selectors keep up with it. At each edge
+* the switch that is still on holds its top plate against the driver, so
+* the driver must lift the plate through it by about half of vout - vmid
+* less a threshold. The build's drivers, half these, on switches twice
+* these, locked the stage at about 1.15 V between vout and vmid at the fast
+* corner, with the bottom plates swinging and the top plates still.
+Mpad   bota p1b  vmid vmid sg13_hv_pmos w=20u  l=0.4u  ng=4
+Mnad   bota p2   vss  vss  sg13_hv_nmos w=8u   l=0.45u ng=2
+Mpbd   botb p2b  vmid vmid sg13_hv_pmos w=20u  l=0.4u  ng=4
+Mnbd   botb p1   vss  vss  sg13_hv_nmos w=8u   l=0.45u ng=2
 
 * ------------------------------------------------------------------------------
-* Flying capacitors, 8 units of 25 um each
+* Flying capacitors, 2 units of 50 um each, 7.5 pF
 * ------------------------------------------------------------------------------
-Xca    topa bota cap_cmim w=50u  l=100u
-Xcb    topb botb cap_cmim w=50u  l=100u
+Xca1   topa bota cap_cmim w=50u l=50u
+Xca2   topa bota cap_cmim w=50u l=50u
+Xcb1   topb botb cap_cmim w=50u l=50u
+Xcb2   topb botb cap_cmim w=50u l=50u
 * bottom-plate parasitic, 1% estimate
 Cpa    bota vss 75f
 Cpb    botb vss 75f
@@ -28,32 +35,93 @@ Cpb    botb vss 75f
 * ------------------------------------------------------------------------------
 * Switches
 * ------------------------------------------------------------------------------
-* End-of-transfer drive is vout - vmid, about 0.9 V.
-Mna    vmid topb topa pwa  sg13_hv_nmos w=30u  l=0.45u ng=6
-Mpa    vout topb topa nwa  sg13_hv_pmos w=60u  l=0.4u  ng=12
-Mnb    vmid topa topb pwb  sg13_hv_nmos w=30u  l=0.45u ng=6
-Mpb    vout topa topb nwb  sg13_hv_pmos w=60u  l=0.4u  ng=12
+* End-of-transfer drive is vout - vmid, about 1 V. The widths are half the
+* build's so that the drivers can turn the stage over.
+Mna    vmid topb topa pwa  sg13_hv_nmos w=15u  l=0.45u ng=3
+Mpa    vout topb topa nwa  sg13_hv_pmos w=30u  l=0.4u  ng=6
+Mnb    vmid topa topb pwb  sg13_hv_nmos w=15u  l=0.45u ng=3
+Mpb    vout topa topb nwb  sg13_hv_pmos w=30u  l=0.4u  ng=6
 
 * ------------------------------------------------------------------------------
 * Well selectors
 * ------------------------------------------------------------------------------
-Msna1  pwa  topb topa pwa  sg13_hv_nmos w=2u   l=0.45u ng=1
-Msna2  pwa  topa vmid pwa  sg13_hv_nmos w=2u   l=0.45u ng=1
-Msnb1  pwb  topa topb pwb  sg13_hv_nmos w=2u   l=0.45u ng=1
-Msnb2  pwb  topb vmid pwb  sg13_hv_nmos w=2u   l=0.45u ng=1
-Mspa1  nwa  topb topa nwa  sg13_hv_pmos w=4u   l=0.4u  ng=1
-Mspa2  nwa  topa vout nwa  sg13_hv_pmos w=4u   l=0.4u  ng=1
-Mspb1  nwb  topa topb nwb  sg13_hv_pmos w=4u   l=0.4u  ng=1
-Mspb2  nwb  topb vout nwb  sg13_hv_pmos w=4u   l=0.4u  ng=1
-
-* n-well hold capacitors
-Xhna   nwa  vout cap_cmim w=25u  l=25u
-Xhnb   nwb  vout cap_cmim w=25u  l=25u
+* p-well to the top plate while it recharges, to vmid while it is high
+Msna1  pwa  topb topa pwa  sg13_hv_nmos w=4u   l=0.45u ng=1
+Msna2  pwa  topa vmid pwa  sg13_hv_nmos w=4u   l=0.45u ng=1
+Msnb1  pwb  topa topb pwb  sg13_hv_nmos w=4u   l=0.45u ng=1
+Msnb2  pwb  topb vmid pwb  sg13_hv_nmos w=4u   l=0.45u ng=1
+* n-well to the top plate while it transfers, to vout while it is low
+Mspa1  nwa  topb topa nwa  sg13_hv_pmos w=8u   l=0.4u  ng=2
+Mspa2  nwa  topa vout nwa  sg13_hv_pmos w=8u   l=0.4u  ng=2
+Mspb1  nwb  topa topb nwb  sg13_hv_pmos w=8u   l=0.4u  ng=2
+Mspb2  nwb  topb vout nwb  sg13_hv_pmos w=8u   l=0.4u  ng=2
 
 * ------------------------------------------------------------------------------
-* Output capacitor, 136 units of 50 um
+* n-well precharge and hold
 * ------------------------------------------------------------------------------
-Xco    vout vss cap_cmim w=500u l=680u
+* Each n-well is fed from vmid while vout is a threshold or more below vmid,
+* and the device turns itself off once vout has risen above vmid.
+Mprea  nwa  vout vmid nwa  sg13_hv_pmos w=2u   l=0.4u  ng=1
+Mpreb  nwb  vout vmid nwb  sg13_hv_pmos w=2u   l=0.4u  ng=1
+* The hold capacitors are HV PMOS in the n-well with the gate at vmid, 0.2 pF
+* each. The n-well sits near vout, about 1 V above vmid once running, so
+* they are inverted there, and they carry no charge while the precharge
+* acts. A larger hold slows the n-well where a top plate passes vout.
+Mhola  nwa  vmid nwa  nwa  sg13_hv_pmos w=10u  l=4u    ng=1
+Mholb  nwb  vmid nwb  nwb  sg13_hv_pmos w=10u  l=4u    ng=1
+
+* ------------------------------------------------------------------------------
+* p-well isolation
+* ------------------------------------------------------------------------------
+* One box holds a switch, its two selectors and the p-well tie, sized from
+* the kit's cells in a row as in doubler1, 3.3 um for the switch and 1.7 um
+* for each selector, by 6.0 um plus the tie row.
+Xisoa  pwa  nwa  vss  isolbox w=11.3u l=11.1u
+Xisob  pwb  nwb  vss  isolbox w=11.3u l=11.1u
+
+* ------------------------------------------------------------------------------
+* Output capacitor, 40 units of 50 um, 150 pF
+* ------------------------------------------------------------------------------
+Xco1   vout vss cap_cmim w=50u l=50u
+Xco2   vout vss cap_cmim w=50u l=50u
+Xco3   vout vss cap_cmim w=50u l=50u
+Xco4   vout vss cap_cmim w=50u l=50u
+Xco5   vout vss cap_cmim w=50u l=50u
+Xco6   vout vss cap_cmim w=50u l=50u
+Xco7   vout vss cap_cmim w=50u l=50u
+Xco8   vout vss cap_cmim w=50u l=50u
+Xco9   vout vss cap_cmim w=50u l=50u
+Xco10  vout vss cap_cmim w=50u l=50u
+Xco11  vout vss cap_cmim w=50u l=50u
+Xco12  vout vss cap_cmim w=50u l=50u
+Xco13  vout vss cap_cmim w=50u l=50u
+Xco14  vout vss cap_cmim w=50u l=50u
+Xco15  vout vss cap_cmim w=50u l=50u
+Xco16  vout vss cap_cmim w=50u l=50u
+Xco17  vout vss cap_cmim w=50u l=50u
+Xco18  vout vss cap_cmim w=50u l=50u
+Xco19  vout vss cap_cmim w=50u l=50u
+Xco20  vout vss cap_cmim w=50u l=50u
+Xco21  vout vss cap_cmim w=50u l=50u
+Xco22  vout vss cap_cmim w=50u l=50u
+Xco23  vout vss cap_cmim w=50u l=50u
+Xco24  vout vss cap_cmim w=50u l=50u
+Xco25  vout vss cap_cmim w=50u l=50u
+Xco26  vout vss cap_cmim w=50u l=50u
+Xco27  vout vss cap_cmim w=50u l=50u
+Xco28  vout vss cap_cmim w=50u l=50u
+Xco29  vout vss cap_cmim w=50u l=50u
+Xco30  vout vss cap_cmim w=50u l=50u
+Xco31  vout vss cap_cmim w=50u l=50u
+Xco32  vout vss cap_cmim w=50u l=50u
+Xco33  vout vss cap_cmim w=50u l=50u
+Xco34  vout vss cap_cmim w=50u l=50u
+Xco35  vout vss cap_cmim w=50u l=50u
+Xco36  vout vss cap_cmim w=50u l=50u
+Xco37  vout vss cap_cmim w=50u l=50u
+Xco38  vout vss cap_cmim w=50u l=50u
+Xco39  vout vss cap_cmim w=50u l=50u
+Xco40  vout vss cap_cmim w=50u l=50u
 
 * ------------------------------------------------------------------------------
 * Start-up path

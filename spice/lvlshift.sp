@@ -17,6 +17,19 @@ Mload       latch   latchb  vmid  vmid  sg13_hv_pmos w=0.5u l=0.9u  ng=1  $ 25 u
 Mloadb      latchb  latch   vmid  vmid  sg13_hv_pmos w=0.5u l=0.9u  ng=1  $ 25 uA at Vsg 2.6 V, gmid slow
 
 * ------------------------------------------------------------------------------
+* Charge-cancelling dummies
+* ------------------------------------------------------------------------------
+* A pull-down that turns off leaves its overlap and channel charge on its
+* latch node, which is low and light, and kicks it below ground. A half-size
+* device with drain and source on the node, gated by the opposite input,
+* turns on at the same edge and takes up that charge. It also loads the
+* rising node, so at vmid = 1.0 V the skew grows from 1.2 to 2.9 ns at the
+* slow corner. From 1.4 V up it stays under 0.5 ns.
+
+Mdummy      latch   in      latch vss   sg13_hv_nmos w=2u   l=0.45u ng=1  $ kick 0.37 to 0.12 V, slow
+Mdummyb     latchb  inb     latchb vss  sg13_hv_nmos w=2u   l=0.45u ng=1  $ kick 0.37 to 0.12 V, slow
+
+* ------------------------------------------------------------------------------
 * Output buffers
 * ------------------------------------------------------------------------------
 * The first inverters have a low threshold. A latch node rises slowly through

@@ -238,3 +238,121 @@ def test_command_exit_code(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "dantenna" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Windows, groups and isolated wells
+# ------------------------------------------------------------------------------
+# The arm's PMOS drain d1 and the lone PMOS drain d2 each rise above their
+# well once. Swapping the two pulses between the windows must swap every
+# window and group figure, so a scan that mixed up windows or groups fails.
+
+WINDOWED = {
+    "arm_early": ({"d1": "pwl(0 1.2 10n 1.2 11n 1.6 20n 1.6 21n 1.2)",
+                   "d2": "pwl(0 1.2 60n 1.2 61n 1.5 70n 1.5 71n 1.2)"},
+                  {"early": 0.4, "late": 0.3, "arm": 0.4, "other": 0.3,
+                   "early_arm": 0.4, "early_other": 0.0, "late_arm": 0.0, "late_other": 0.3}),
+    "arm_late":  ({"d1": "pwl(0 1.2 60n 1.2 61n 1.6 70n 1.6 71n 1.2)",
+                   "d2": "pwl(0 1.2 10n 1.2 11n 1.5 20n 1.5 21n 1.2)"},
+                  {"early": 0.3, "late": 0.4, "arm": 0.4, "other": 0.3,
+                   "early_arm": 0.0, "early_other": 0.3, "late_arm": 0.4, "late_other": 0.0}),
+}
+
+
+def scan_deck(tmp_path, netlist, top, levels, windows=(), groups=(), stop="100n"):
+    scan, save = tmp_path / "scan.inc", tmp_path / "save.inc"
+    arguments = ["--netlist", str(netlist), "--top", top, "--scan", str(scan), "--save", str(save)]
+    for window in windows:
+        arguments += ["--window", window]
+    for group in groups:
+        arguments += ["--group", group]
+    assert stress_scan.main(arguments) == 0
+    sources = "\n".join(f"V{net} {net} 0 {value}" for net, value in levels.items())
+    models = kit_root() / "models"
+    deck = f"""stress scan check
+.lib {models}/cornerMOSlv.lib mos_tt
+.lib {models}/cornerMOShv.lib mos_tt
+.lib {models}/cornerCAP.lib cap_typ
+.lib {models}/cornerRES.lib res_typ
+.lib {models}/cornerDIO.lib dio_tt
+.include {netlist}
+{sources}
+{top}
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+.include {save}
+tran 1n {stop}
+.include {scan}
+.endc
+.end
+"""
+    return run_ngspice(tmp_path, deck)
+
+
+@pytest.mark.parametrize("case", sorted(WINDOWED))
+def test_windows_and_groups_in_ngspice(tmp_path, case):
+    stimulus, expected = WINDOWED[case]
+    levels = {"w": "1.2", "g": "1.2", "d1": "1.2", "d2": "1.2", "s": "0", "hi": "0", "lo": "0"}
+    levels.update(stimulus)
+    log = scan_deck(tmp_path, CELLS, BLOCK_TOP, levels,
+                    windows=["early=0:50n", "late=50n:100n"], groups=["arm=xblock.xarm.*"])
+
+    assert figure(log, "well_fwd_max_v") == pytest.approx(0.4, abs=3e-3)
+    for name, value in expected.items():
+        assert figure(log, f"well_fwd_{name}_v") == pytest.approx(value, abs=3e-3), name
+    assert "well worst arm: xblock.xarm.xmp d-b" in log
+    assert "well worst other: xblock.xmp2 d-b" in log
+    assert "error" not in log.lower()
+
+
+def test_window_of_two_spans(tmp_path):
+    levels = {"w": "1.2", "g": "1.2", "d1": "pwl(0 1.2 10n 1.2 11n 1.6 20n 1.6 21n 1.2)",
+              "d2": "pwl(0 1.2 60n 1.2 61n 1.5 70n 1.5 71n 1.2)", "s": "0", "hi": "0", "lo": "0"}
+    log = scan_deck(tmp_path, CELLS, BLOCK_TOP, levels, windows=["ends=0:5n,55n:100n", "middle=5n:55n"])
+    assert figure(log, "well_fwd_ends_v") == pytest.approx(0.3, abs=3e-3)
+    assert figure(log, "well_fwd_middle_v") == pytest.approx(0.4, abs=3e-3)
+
+
+def test_isolated_well_junctions(tmp_path):
+    netlist = CASES / "stress_isolbox.sp"
+    subcircuits, global_nets = stress_scan.read_netlists([netlist])
+    devices = stress_scan.expand(subcircuits, global_nets, ["xi d g pw nw 0 island"])
+    diodes = stress_scan.junctions(devices)
+    assert {key: entry[:2] for key, entry in diodes.items()} == {
+        ("pw", "d"): ("xi.xmn", "b-d"),
+        ("pw", "nw"): ("xi.xiso", "isosub-nwell"),
+        ("0", "nw"): ("xi.xiso", "bn-nwell"),
+    }
+
+    # p-well above its buried layer, then the substrate above it
+    levels = {"d": "1.0", "g": "0", "pw": "pwl(0 0 10n 0 11n 0.35 20n 0.35 21n 0)",
+              "nw": "pwl(0 1.0 10n 1.0 11n 0 30n 0 31n -0.2 40n -0.2 41n 1.0)"}
+    log = scan_deck(tmp_path, netlist, "xi d g pw nw 0 island", levels)
+    assert figure(log, "well_fwd_max_v") == pytest.approx(0.35, abs=3e-3)
+    assert "well worst: xi.xiso isosub-nwell" in log
+
+
+def test_empty_window_fails_in_ngspice(tmp_path):
+    levels = {"w": "1.2", "g": "1.2", "d1": "1.2", "d2": "1.2", "s": "0", "hi": "0", "lo": "0"}
+    log = scan_deck(tmp_path, CELLS, BLOCK_TOP, levels, windows=["after=1u:2u"])
+    assert "window after holds no sample" in log
+    assert "error" in log.lower()
+
+
+@pytest.mark.parametrize("option, value, message", [
+    ("--window", "early", "needs NAME=VALUE"),
+    ("--window", "early=5n", "needs START:STOP"),
+    ("--window", "early=50n:5n", "does not run forward"),
+    ("--window", "early=0:5q", "not a time"),
+    ("--window", "max=0:5n", "must be a plain word"),
+    ("--group", "other=xblock.*", "must be a plain word"),
+    ("--group", "none=nothing.*", "matches no device"),
+])
+def test_bad_windows_and_groups_fail(tmp_path, capsys, option, value, message):
+    scan, save = tmp_path / "scan.inc", tmp_path / "save.inc"
+    code = stress_scan.main(["--netlist", str(CELLS), "--top", BLOCK_TOP,
+                             "--scan", str(scan), "--save", str(save), option, value])
+    assert code != 0
+    assert message in capsys.readouterr().err
+    assert not scan.exists()

@@ -1,0 +1,41 @@
+heavy testbench
+* ==============================================================================
+* heavy.sp    Whole pump holding 50 uA from regulation
+* ==============================================================================
+
+.option method=gear reltol=1e-4
+* With the trapezoidal rule of the whole-pump options this bench stopped with
+* "timestep too small" at the slow corner, within a comparator decision. Gear at
+* reltol 1e-4, which the kit's users advise for its MOS, ran it through at
+* about twice the CPU time.
+
+.include $ROOT/benches/steady.inc
+
+* ------------------------------------------------------------------------------
+* Pump and load
+* ------------------------------------------------------------------------------
+* 50 uA from the start. vout starts at the trip and vmid at twice vdd. The
+* window from 1 to 4 us counts only if the pump still skips transfers in its
+* last microsecond.
+.include $ROOT/spice/core.sp
+.include $ROOT/spice/pump.sp
+Xpump  clk en vref vout vdd 0 pump
+Vctl   ctl   0 50u
+Bload  vout  0 i = v(ctl)*tanh(v(vout)/0.2)
+.ic v(vout)=3.0 v(xpump.vmid)={2*vdd}
+
+.control
+set num_threads=1
+save vdd vout ctl xpump.vmid xpump.ph1 vdd#branch
+tran 1n 4u
+let idd = -i(vdd)
+let iload = v(ctl)*tanh(v(vout)/0.2)
+let vmid = v(xpump.vmid)
+let ph1 = v(xpump.ph1)
+let irev = 0*iload
+linearize vout vmid ph1 idd iload vdd irev
+set wr_singlescale
+set wr_vecnames
+wrdata heavy.dat vout vmid ph1 idd iload vdd irev
+.endc
+.end

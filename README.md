@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-This IP is an on-die 3.0 V rail for a wearable ECG and bioimpedance chip. It raises a 1.05 to 1.35 V supply to 3.0 V for electrode drivers and analog switches, at up to 30 uA, with no trim. Two cross-coupled two-phase voltage doublers are cascaded, so the open-circuit gain is 4 (Starzyk and Jan, "A DC-DC Charge Pump Based on Voltage Doublers", Section II). The first doubler lifts vdd to the intermediate rail vmid, and the second lifts vmid to vout. An rhigh divider compares vout/2.5 with the 1.20 V reference in a clocked double-tail comparator, and when vout is above the trip the next clock cycle is skipped in both doublers. The pump therefore regulates by pulse skipping.
+This IP is an on-die 3.0 V rail for a wearable ECG and bioimpedance chip. It raises a 1.05 to 1.35 V supply to 3.0 V for electrode drivers and analog switches, at up to 30 uA, with no trim. Two cross-coupled two-phase voltage doublers are cascaded, so the open-circuit gain is 4 (Starzyk and Jan, "A DC-DC Charge Pump Based on Voltage Doublers", Section II). The first doubler lifts vdd to the intermediate rail vmid, and the second lifts vmid to vout. An rhigh divider compares vout/2.5 with the 1.20 V reference in a StrongARM comparator that is precharged and latched from vmid. The comparator is strobed 20 to 25 ns after each clock edge, the clock generator captures its decision in a latch that closes a few ns before the next edge, and the phase state toggles at an edge only if the decision was to run. The pump therefore regulates by skipping single transfers.
 
 ```
             clk 10 MHz   en                                vref 1.20 V
@@ -20,11 +20,21 @@ This IP is an on-die 3.0 V rail for a wearable ECG and bioimpedance chip. It rai
                     |                                  +----------+
                +----+----------------------------------------+  |
                | sense: rhigh divider, tap capacitors,        |<-+
-               | double-tail comparator + SR latch, clk       |<-- vref
+               | StrongARM on vmid + SR latch, strobe delay   |<-- vref
                +----------------------------------------------+
 ```
 
-Every switch is an sg13_hv device whose gate and well come from its own stage's nodes. Each switch well is switched by the opposite top plate, as the switch itself is, so that a well follows its terminal with the clock phase. The bottom-plate drivers are limited to a few mA and each n-well is held to its stage output by a cap_cmim, so that in regulation a top plate passes its rail by too little to forward-bias a well by more than 0.3 V. The flying, reservoir and output capacitors are cap_cmim, and the divider is rhigh.
+Every switch is an sg13_hv device whose gate and well come from its own stage's nodes. Each switch well is switched by the opposite top plate, as the switch itself is, so that a well follows its terminal with the clock phase. Each NMOS switch sits in an isolated p-well, simulated with the kit's `isolbox` whose NWell terminal is the same side's n-well. While en is low both first-stage pull-downs are on and both pull-ups off, each stage's n-wells are fed from its own input by an HV PMOS gated by its own output, and each first-stage p-well is clamped to its top plate. Each n-well is held by an HV PMOS capacitor. The flying, reservoir and output capacitors are cap_cmim in 50 um units, and the divider is rhigh.
+
+The MIM area of each block is given in the following table. The core (both doublers and both level shifters) holds 160,000 um2 in 64 units, within the 174,800 um2 that the kit's rule MIM.gR allows.
+
+| Block | Capacitors | MIM area |
+|---|---|---|
+| doubler1 | C1a and C1b 8 units each, CL1 4 units | 50,000 um2 |
+| doubler2 | C2a and C2b 2 units each, Cout 40 units | 110,000 um2 |
+| sense | tap, tracking and reference filter capacitors | 6,667 um2 |
+| clkgen and lvlshift | none | 0 |
+| whole pump | | 166,667 um2 |
 
 ## 2. Pins
 
@@ -41,56 +51,63 @@ The top level, `pump` in `spice/pump.sp`, has the following pins.
 
 ## 3. Results
 
-All figures below are schematic simulations from `signoff run signoff/pump.toml` of this version (`make test`), with no layout extracted. The specification gives the mean output, ripple and efficiency on the extracted layout, which does not exist yet. Each row names the bench that made it and the corners it covers (tt, slow and fast as defined in the locked limits, with five fixed-seed mismatch samples at each corner where the row says so).
+All figures below are schematic simulations from one `signoff run signoff/pump.toml` of this version, with no layout extracted, except the start-up figures, which come from `signoff sim signoff/pump.toml startup --corner tt,slow,fast --samples 0` of the same netlists and options. The specification gives the mean output, ripple and efficiency on the extracted layout, which is not simulated yet. ngspice stops 9 of the 18 regulation runs and the start-up runs at the slow and fast corners with "timestep too small" (failure note 18 in `doc/failures.rst`), and signoff voids a run that stops, so those rows are open with the figures of the runs that completed. Each row names the bench and the runs behind its figure.
 
-| Row | Limit | Result | Bench | Status |
+| Row | Limit | Result | Runs | Status |
 |---|---|---|---|---|
-| Mean Vout at 30 uA, typical | 2.85 to 3.15 V | 3.009 V | regulation, tt | met, schematic |
-| Mean Vout at 30 uA, every corner | 2.85 to 3.15 V | 3.006 to 3.016 V | regulation | met, schematic |
-| Mean Vout at 0 uA, with mismatch | 2.85 to 3.15 V | 2.965 to 3.116 V | regulation, 15 samples | met, schematic |
-| Mean Vout at 30 uA, with mismatch | 2.85 to 3.15 V | 2.958 to 3.109 V | regulation, 15 samples | met, schematic |
-| Ripple at 0 uA | at most 150 mV | 20.5 to 43.2 mV | regulation | met, schematic |
-| Ripple at 30 uA | at most 150 mV | 32.6 to 43.4 mV | regulation | met, schematic |
-| Start-up, enable to within 5% | at most 25 us | 5.0 to 11.5 us | startup | met, schematic |
-| Largest terminal-pair voltage | at most 3.6 V | 3.03 to 3.04 V | startup | met, schematic |
-| Largest well forward bias | at most 0.3 V | 0.70 to 0.78 V | startup | missed, schematic, pending |
-| Efficiency at 30 uA, typical | at least 40% | 51.4% | regulation, tt | met, schematic |
-| No-load supply current, typical | at most 40 uA | 12.0 uA | regulation, tt | met, schematic |
-| Model start-up error | at most 15% | none | no model yet | pending |
-| Control logic rows and flow | | none | no logic yet | pending |
-| Efficiency, stretch | at least 50% | 51.4% | regulation, tt | met, schematic |
-| Mean Vout at 50 uA, slow, stretch | 2.85 to 3.15 V | none | no bench yet | not measured |
+| Mean Vout at 30 uA, typical | 2.85 to 3.15 V | none | regulation, tt stops at 7.39 us | open, tool |
+| Mean Vout at 30 uA, every corner | 2.85 to 3.15 V | 3.014 V | regulation, fast (tt and slow stop) | open, tool |
+| Mean Vout at 0 uA, with mismatch | 2.85 to 3.15 V | 3.010 to 3.039 V | regulation, 9 of 18 runs | open, tool |
+| Mean Vout at 30 uA, with mismatch | 2.85 to 3.15 V | 2.998 to 3.028 V | regulation, 9 of 18 runs | open, tool |
+| Ripple at 0 uA | at most 150 mV | 20.9 to 48.8 mV | regulation, 9 of 18 runs | open, tool |
+| Ripple at 30 uA | at most 150 mV | 30.5 to 61.5 mV | regulation, 9 of 18 runs | open, tool |
+| Start-up, enable to within 5% | at most 25 us | 3.28 us | startup, tt (slow and fast stop) | open, tool |
+| Final Vout of the start-up bench | 2.85 to 3.15 V | 3.007 V | startup, tt | open, tool |
+| Largest terminal-pair voltage | at most 3.6 V | 3.46 V | startup, tt | open, tool |
+| Largest well forward bias | at most 0.3 V | 0.67 V | startup, tt | missed |
+| Efficiency at 30 uA, typical | at least 40% | 47.8 to 49.0% | regulation, tt samples 2, 3, 5 | open, tool |
+| No-load supply current, typical | at most 40 uA | 17.0 to 18.0 uA | regulation, tt samples 2, 3, 5 | open, tool |
+| The pump holds 30 uA | skips at least once | skips in every completed run | regulation, 9 of 18 runs | open, tool |
+| Mean Vout at 50 uA, slow, stretch | 2.85 to 3.15 V | 2.992 V | heavy, slow | met |
+| Efficiency, stretch | at least 50% | 47.8 to 49.0% | regulation, tt samples | missed |
+| Model start-up error | at most 15% | none | no model yet | open |
+| Control logic rows and flow | | none | no logic yet | open |
 
-The same run gives the figures below, which are not rows of the specification. vmid is the intermediate rail, and the backward charge is the charge that flows from vout back into the second stage's top plates in a running cycle.
+The block benches' rows are all met on the schematic at tt, slow and fast, as the following table gives.
 
-| Figure | tt | slow | fast | Bench |
-|---|---|---|---|---|
-| vmid, mean at 30 uA | 2.082 V | 1.885 V | 2.280 V | regulation |
-| Efficiency at 30 uA | 51.4% | 55.4% | 44.3% | regulation |
-| No-load supply current | 12.0 uA | 9.3 uA | 18.4 uA | regulation |
-| Backward charge per running cycle | 0 pC | 0 pC | 0 pC | regulation |
-| First-stage open-circuit gain | 1.957 | 1.966 | 1.947 | doubler1 |
-| Second-stage open-circuit gain | 1.943 | 1.943 | 1.943 | doubler2 |
-| Dead time between phases | 3.95 ns | 4.89 ns | 3.34 ns | clkgen |
-| Comparator offset, no mismatch | 0.08 mV | 0.11 mV | -0.13 mV | sense |
+| Row | Limit | Result | Bench |
+|---|---|---|---|
+| Dead time between phases | at least 2 ns | 2.69 to 3.40 ns | clkgen |
+| Narrowest phase pulse | at least 40 ns | 46.1 to 47.1 ns | clkgen |
+| Lost, double and held toggles | 0 | 0 | clkgen |
+| Level shifter kick below ground | at most 200 mV | 100 to 115 mV | lvlshift |
+| Level shifter wells | at most 0.3 V | 0.10 to 0.12 V | lvlshift |
+| First-stage wells, near regulation | at most 0.3 V | 0.17 to 0.25 V | doubler1 |
+| Second-stage wells, open circuit | at most 0.3 V | 0.09 to 0.26 V | doubler2 |
+| First-stage NMOS switch resistance | at most 100 ohm | 16 to 49 ohm | doubler1 |
+| Second-stage open-circuit gain | at least 1.85 | 1.935 to 1.951 | doubler2 |
+| Comparator offset, no mismatch | within 15 mV | 0.35 to 0.65 mV | sense |
 
-Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+The comparator's offset over 20 fixed-seed mismatch samples a corner (`make mismatch`, with the earlier strobe shifter) is 3.62, 3.28 and 3.65 mV at 1 sigma at tt, slow and fast (`doc/mismatch.rst`). Its strobe follows the clock edge by 21.3 to 25.8 ns and it decides within 5.8 to 11.7 ns near the trip. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## 4. Simulation time
 
-The whole pump costs about 25 s of CPU for each simulated microsecond at typical. The 26 us regulation bench took 642 s at tt, and the 32 us start-up bench 1003 to 1422 s, each on one thread while eight runs shared the eight cores of the CI machine. Every bench runs with `trtol=1`, which costs about 1.5 times the CPU time of the default and avoids a timestep collapse at clock edges (see `doc/failures.rst`). One whole `.ci/run` took 2798 s of wall time on 8 cores, most of it in the 18 regulation runs (three corners and 15 mismatch samples) and the three start-up runs. A machine with fewer cores takes proportionally longer.
+The whole pump costs 38 to 48 s of CPU for each simulated microsecond with the trapezoidal rule at reltol 1e-3, and the heavy bench, with gear at reltol 1e-4, about 177 s, each measured on one thread while the sign-off run kept eight runs on the eight cores. The sign-off run behind the table took 10,089 s of CPU, 2,500 s of it in start-up runs with gear that were stopped and replaced by the trapezoidal ones, and 1,433 s of wall time on 8 cores. `make test` adds under a minute of CPU for its tests, the drawn core and the kit-rules check. A machine with fewer cores takes proportionally longer.
 
 ## 5. Files
 
-Each block is one hand-written SPICE subcircuit in `spice/`. The levels above, `core.sp` and `pump.sp`, hold only instances and estimated wire loads. The benches in `benches/` are plain ngspice decks, and `scripts/` holds the measurement code that reads their waveforms. The sizing scripts in `sizing/` draw gm/ID, switch-resistance and delay tables from ngspice. `doc/design_review.rst` keeps the review of the plan, `doc/failures.rst` the design failures met and `doc/attempts.rst` the recorded attempts on rows still missed.
+Each block is one hand-written SPICE subcircuit in `spice/`. The levels above, `core.sp` and `pump.sp`, hold only instances and estimated wire loads. The benches in `benches/` are plain ngspice decks, and `scripts/` holds the measurement code that reads their waveforms and the project's own kit-rules check. `layout/core.py` draws the core with gdstk and the kit's KLayout PCells into `build/layout/core.gds`, and `scripts/plot_layout.py` renders `doc/figures/core_layout.png` from it. The sizing scripts in `sizing/` draw gm/ID, switch-resistance and delay tables from ngspice. `doc/design_review.rst` keeps the review of the plan, `doc/failures.rst` the design failures met, `doc/attempts.rst` the recorded attempts on rows still missed and `doc/mismatch.rst` the comparator's mismatch sweep.
 
 ## 6. Tools and commands
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. A row that is not met yet stands in `signoff/pending` with its reason, and the run then ends in SIGNOFF OPEN.
+The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and gdstk, KLayout's Python module, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. A row that is not met yet stands in `signoff/pending` with its reason, and the run then ends in SIGNOFF OPEN.
 
 | Command     | What it does |
 |-------------|--------------|
 | `make sim`  | runs the whole pump at typical and prints vout, ripple and supply current |
-| `make test` | runs the project's tests, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | runs the project's tests, draws the core and checks its kit rules, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make mismatch` | 20 fixed-seed mismatch samples of the sense bench at each corner, outside CI |
+| `make crossings` | each block's bench at the off-corner crossings, outside CI |
+| `make figures` | draws the core and renders `doc/figures/core_layout.png` |
 
 `.ci/run` installs what it uses and calls `make test`.
