@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON  ?= python3
 
-.PHONY: sim test generate build scans unit signoff pending sizing mismatch crossings clean
+.PHONY: sim test generate build scans unit layout signoff pending sizing mismatch crossings figures clean
 
 SCAN := $(PYTHON) scripts/stress_scan.py
 
@@ -19,7 +19,7 @@ sim:
 # ------------------------------------------------------------------------------
 # Project tests and sign-off
 # ------------------------------------------------------------------------------
-test: build unit signoff pending
+test: build unit layout signoff pending
 
 # ------------------------------------------------------------------------------
 # Generated scans
@@ -59,6 +59,19 @@ scans: generate
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Drawn core and the project's own rule checks
+# ------------------------------------------------------------------------------
+# The layout script writes build/layout/core.gds, and the kit-rules script
+# measures LU.b and the wide-line spacings on it.
+
+layout:
+	$(PYTHON) layout/core.py
+	$(PYTHON) scripts/kit_rules.py build/layout/core.gds --top core
+
+figures: layout
+	$(PYTHON) scripts/plot_layout.py
 
 signoff:
 	@for config in $(CONFIGS); do \
