@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON  ?= python3
 
-.PHONY: sim test generate build scans unit layout signoff pending sizing mismatch crossings figures clean
+.PHONY: sim test generate build scans unit layout extract signoff pending sizing mismatch crossings figures clean
 
 SCAN := $(PYTHON) scripts/stress_scan.py
 
@@ -19,7 +19,7 @@ sim:
 # ------------------------------------------------------------------------------
 # Project tests and sign-off
 # ------------------------------------------------------------------------------
-test: build unit layout signoff pending
+test: build unit layout extract signoff pending
 
 # ------------------------------------------------------------------------------
 # Generated scans
@@ -69,6 +69,11 @@ unit:
 layout:
 	$(PYTHON) layout/core.py
 	$(PYTHON) scripts/kit_rules.py build/layout/core.gds --top core
+
+# The core's simulated netlist is the project's own, Magic's capacitance
+# extraction with the isolbox devices added, which signoff/core.toml reads.
+extract: layout
+	$(PYTHON) scripts/extract_core.py
 
 figures: layout
 	$(PYTHON) scripts/plot_layout.py

@@ -235,3 +235,19 @@ overlap of the two long inverter devices pulls lag down, and the NMOS
 capacitor that loads lag is off near ground, so little holds it. The sense
 bench has no junction scan, so it did not show this. It is not fixed yet. A load that also holds lag near ground,
 such as a PMOS capacitor to vdd beside the NMOS one, is the planned fix.
+
+20. Drawn core refused by the LVS of signoff and of the kit
+===========================================================
+
+signoff's LVS refused the core's netlists twice. With the estimated wire
+loads in them it named them ideal elements, so the core's schematic view is
+the netlists without those capacitors. With the isolbox devices in them it
+cannot read them at all, which stays open as a tool item, and the kit's
+KLayout LVS deck stands in. That deck first left all 64 capacitors and the
+four boxes unmatched, since it reads them only as C and D lines, and it
+compares widths exactly, so the first stage's 10 um drivers drawn as three
+fingers of 3.33 um did not match. The comparison netlist now uses C and D
+lines and the drawn widths. The deck gives each box's NWell terminal a net
+of its own, so the wire from the ring to its n-well is not checked. The
+first stand-in also read a database that the deck had not rewritten, so a
+faulted layout looked clean, and the run folder is now emptied first.

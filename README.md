@@ -96,16 +96,16 @@ The whole pump costs 38 to 48 s of CPU for each simulated microsecond with the t
 
 ## 5. Files
 
-Each block is one hand-written SPICE subcircuit in `spice/`. The levels above, `core.sp` and `pump.sp`, hold only instances and estimated wire loads. The benches in `benches/` are plain ngspice decks, and `scripts/` holds the measurement code that reads their waveforms and the project's own kit-rules check. `layout/core.py` draws the core with gdstk and the kit's KLayout PCells into `build/layout/core.gds`, and `scripts/plot_layout.py` renders `doc/figures/core_layout.png` from it. The sizing scripts in `sizing/` draw gm/ID, switch-resistance and delay tables from ngspice. `doc/design_review.rst` keeps the review of the plan, `doc/failures.rst` the design failures met, `doc/attempts.rst` the recorded attempts on rows still missed and `doc/mismatch.rst` the comparator's mismatch sweep.
+Each block is one hand-written SPICE subcircuit in `spice/`. The levels above, `core.sp` and `pump.sp`, hold only instances and estimated wire loads. The benches in `benches/` are plain ngspice decks, and `scripts/` holds the measurement code that reads their waveforms and the project's own kit-rules check. `layout/core.py` draws the core with gdstk and the kit's KLayout PCells into `build/layout/core.gds`, `scripts/extract_core.py` writes its extracted netlist (Magic's capacitance extraction with the isolbox devices added) and runs the kit's LVS deck on it, and `signoff/core.toml` signs the drawn core off with DRC, that LVS and the extraction. `scripts/plot_layout.py` renders `doc/figures/core_layout.png` from the layout. The sizing scripts in `sizing/` draw gm/ID, switch-resistance and delay tables from ngspice. `doc/design_review.rst` keeps the review of the plan, `doc/failures.rst` the design failures met, `doc/attempts.rst` the recorded attempts on rows still missed and `doc/mismatch.rst` the comparator's mismatch sweep.
 
 ## 6. Tools and commands
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and gdstk, KLayout's Python module, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. A row that is not met yet stands in `signoff/pending` with its reason, and the run then ends in SIGNOFF OPEN.
+The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and gdstk, KLayout with its Python module, Magic, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. A row that is not met yet stands in `signoff/pending` with its reason, and the run then ends in SIGNOFF OPEN.
 
 | Command     | What it does |
 |-------------|--------------|
 | `make sim`  | runs the whole pump at typical and prints vout, ripple and supply current |
-| `make test` | runs the project's tests, draws the core and checks its kit rules, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | runs the project's tests, draws and extracts the core and checks its kit rules, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make mismatch` | 20 fixed-seed mismatch samples of the sense bench at each corner, outside CI |
 | `make crossings` | each block's bench at the off-corner crossings, outside CI |
 | `make figures` | draws the core and renders `doc/figures/core_layout.png` |
