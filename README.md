@@ -96,7 +96,7 @@ The whole pump costs 38 to 48 s of CPU for each simulated microsecond with the t
 
 ## 5. Files
 
-Each block is one hand-written SPICE subcircuit in `spice/`. The levels above, `core.sp` and `pump.sp`, hold only instances and estimated wire loads. The benches in `benches/` are plain ngspice decks, and `scripts/` holds the measurement code that reads their waveforms and the project's own kit-rules check. `layout/core.py` draws the core with gdstk and the kit's KLayout PCells into `build/layout/core.gds`, `scripts/extract_core.py` writes its extracted netlist (Magic's capacitance extraction with the isolbox devices added) and runs the kit's LVS deck on it, and `signoff/core.toml` signs the drawn core off with DRC, that LVS and the extraction. `scripts/plot_layout.py` renders `doc/figures/core_layout.png` from the layout. The sizing scripts in `sizing/` draw gm/ID, switch-resistance and delay tables from ngspice. `doc/design_review.rst` keeps the review of the plan, `doc/failures.rst` the design failures met, `doc/attempts.rst` the recorded attempts on rows still missed and `doc/mismatch.rst` the comparator's mismatch sweep.
+Each block is one hand-written SPICE subcircuit in `spice/`. The levels above, `core.sp` and `pump.sp`, hold only instances and estimated wire loads. The benches in `benches/` are plain ngspice decks, and `scripts/` holds the measurement code that reads their waveforms and the project's own kit-rules check. `layout/core.py` draws the core with gdstk and the kit's KLayout PCells into `build/layout/core.gds`, `scripts/extract_core.py` writes its extracted netlist (Magic's capacitance extraction with the isolbox devices added) and runs the kit's LVS deck on it, and `signoff/core.toml` signs the drawn core off with DRC, that LVS and the extraction. `scripts/plot_layout.py` renders `doc/figures/core_layout.png` from the layout. The sizing scripts in `sizing/` draw gm/ID, switch-resistance and delay tables from ngspice. `doc/design_review.rst` keeps the review of the plan, `doc/failures.rst` the design failures met, `doc/attempts.rst` the recorded attempts on rows still missed, `doc/mismatch.rst` the comparator's mismatch sweep and `doc/crossings.rst` the block benches at the off-corner crossings.
 
 ## 6. Tools and commands
 
