@@ -164,17 +164,16 @@ def write_extracted(path):
 # ------------------------------------------------------------------------------
 # Kit LVS
 # ------------------------------------------------------------------------------
-def kit_lvs(gds, netlist=None):
-    """Run the kit's deck and count the nets, devices and pins that do not match.
+def kit_lvs(gds, folder, netlist=None):
+    """Run the kit's deck in folder and count the nets, devices and pins that do not match.
 
     With a netlist, each of its isolbox lines must also agree with the box
     that the deck extracts on the same p-well, in a and p within 1%."""
     import klayout.db as db
 
-    folder = OUT / "kit_lvs"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    schematic = OUT / "core_kit_lvs.sp"
+    schematic = folder / "core_kit_lvs.sp"
     write_kit_schematic(schematic)
     command = [sys.executable, str(KIT / "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"), f"--layout={gds}",
                f"--netlist={schematic}", f"--run_dir={folder}", "--topcell=core"]
@@ -235,13 +234,16 @@ def main():
     parser.add_argument("--gds", default=str(GDS), help="layout for --lvs")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
                         help="simulated netlist whose isolbox lines --lvs checks (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR", str(OUT)),
+                        help="folder of this LVS run (default $SIGNOFF_DIR)")
     args = parser.parse_args()
-    OUT.mkdir(parents=True, exist_ok=True)
-    write_schematic(OUT / "core_schematic.sp")
+    # Own folder a run
     if args.lvs:
-        count = kit_lvs(args.gds, args.netlist)
+        count = kit_lvs(args.gds, Path(args.run_dir) / "kit_lvs", args.netlist)
         print(f"lvs_unmatched = {count}")
         return 0
+    OUT.mkdir(parents=True, exist_ok=True)
+    write_schematic(OUT / "core_schematic.sp")
     write_extracted(OUT / "core.spice")
     return 0
 
