@@ -48,6 +48,10 @@ generate:
 		--top "xls2 ph2 ph2b p2 p2b vmid 0 lvlshift" --top "xdut p1 p1b p2 p2b vmid vout 0 doubler2" \
 		--window rise=0:2u --window open=2u:6u --window load=6u:12u \
 		--scan build/scans/doubler2_scan.inc --save build/scans/doubler2_save.inc
+	$(SCAN) --netlist spice/core.sp spice/doubler1.sp spice/doubler2.sp spice/lvlshift.sp \
+		--top "xcore ph1 ph1b ph2 ph2b en vdd vmid vout 0 core" \
+		--window enlow=0:1u --window running=1u:4u --window held=4u:7u \
+		--scan build/scans/core_scan.inc --save build/scans/core_save.inc
 
 build: generate
 	@for file in build/scans/*.inc; do \

@@ -3,12 +3,6 @@ heavy testbench
 * heavy.sp    Whole pump holding 50 uA from regulation
 * ==============================================================================
 
-.option method=gear reltol=1e-4
-* With the trapezoidal rule of the whole-pump options this bench stopped with
-* "timestep too small" at the slow corner, within a comparator decision. Gear at
-* reltol 1e-4, which the kit's users advise for its MOS, ran it through at
-* about twice the CPU time.
-
 .include $ROOT/benches/steady.inc
 
 * ------------------------------------------------------------------------------
@@ -24,10 +18,13 @@ Vctl   ctl   0 50u
 Bload  vout  0 i = v(ctl)*tanh(v(vout)/0.2)
 .ic v(vout)=3.0 v(xpump.vmid)={2*vdd}
 
+* The step is capped at 0.2 ns. With steps of up to 1 ns the trapezoidal rule
+* carried the comparator's logic through a whole decision in one step, and
+* ngspice then stopped with "timestep too small" (design failures, note 18).
 .control
 set num_threads=1
 save vdd vout ctl xpump.vmid xpump.ph1 vdd#branch
-tran 1n 4u
+tran 1n 4u 0 0.2n
 let idd = -i(vdd)
 let iload = v(ctl)*tanh(v(vout)/0.2)
 let vmid = v(xpump.vmid)

@@ -19,11 +19,14 @@ Vctl   ctl   0 pwl(0 30u 2.5u 30u 2.51u 0)
 Bload  vout  0 i = v(ctl)*tanh(v(vout)/0.2)
 .ic v(vout)=3.0 v(xpump.vmid)={2*vdd}
 
+* The step is capped at 0.2 ns. With steps of up to 1 ns the trapezoidal rule
+* carried the comparator's logic through a whole decision in one step, and
+* ngspice then stopped with "timestep too small" (design failures, note 18).
 .control
 set num_threads=1
 save vdd vout ctl xpump.vmid xpump.ph1 vdd#branch
 save @n.xpump.xcore.xd2.xmpa.nsg13_hv_pmos[ids] @n.xpump.xcore.xd2.xmpb.nsg13_hv_pmos[ids]
-tran 1n 9u
+tran 1n 9u 0 0.2n
 let idd = -i(vdd)
 let iload = v(ctl)*tanh(v(vout)/0.2)
 let vmid = v(xpump.vmid)

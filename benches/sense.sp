@@ -54,6 +54,8 @@ Crun      run      0   10f
 set num_threads=1
 save v(vdd) v(vout) v(vref) v(clk) v(run) v(vmid) v(xdut.tap) v(xdut.strobe)
 + v(xdut.ready) i(Vsupply) i(Vvout) i(Vvmid)
++ v(xdut.clkn) v(xdut.clkb) v(xdut.lag) v(xdut.clkdn) v(xdut.clkd)
++ v(xdut.pullup) v(xdut.pulldown)
 tran 1n 8.9u
 
 let vhalf = 0.5*v(vdd)[0]
@@ -140,6 +142,41 @@ meas tran isup    avg i(Vsupply) from=5.4u to=6.2u
 meas tran imid    avg i(Vvmid)   from=5.4u to=6.2u
 meas tran imidlow avg i(Vvmid)   from=1.8u to=2.6u
 
+* Delay stage junctions, from the first clock edge
+* An NMOS drain is forward-biased below vss and a PMOS drain above vdd. The
+* figure is the largest of both over the seven nodes of the stage. The node
+* pullup holds PMOS junctions only, and pulldown NMOS junctions only.
+let vtop = v(vdd)[0]
+meas tran lagmin min v(xdut.lag)   from=50n to=8.9u
+meas tran lagmax max v(xdut.lag)   from=50n to=8.9u
+meas tran cknmin min v(xdut.clkn)  from=50n to=8.9u
+meas tran cknmax max v(xdut.clkn)  from=50n to=8.9u
+meas tran ckbmin min v(xdut.clkb)  from=50n to=8.9u
+meas tran ckbmax max v(xdut.clkb)  from=50n to=8.9u
+meas tran ckdnmin min v(xdut.clkdn) from=50n to=8.9u
+meas tran ckdnmax max v(xdut.clkdn) from=50n to=8.9u
+meas tran ckdmin min v(xdut.clkd)  from=50n to=8.9u
+meas tran ckdmax max v(xdut.clkd)  from=50n to=8.9u
+meas tran pupmax max v(xdut.pullup)   from=50n to=8.9u
+meas tran pdnmin min v(xdut.pulldown) from=50n to=8.9u
+let lag_fwd_low_v  = -lagmin
+let lag_fwd_high_v = lagmax - vtop
+let fwd = vector(12)
+let fwd[0] = -lagmin
+let fwd[1] = lagmax - vtop
+let fwd[2] = -cknmin
+let fwd[3] = cknmax - vtop
+let fwd[4] = -ckbmin
+let fwd[5] = ckbmax - vtop
+let fwd[6] = -ckdnmin
+let fwd[7] = ckdnmax - vtop
+let fwd[8] = -ckdmin
+let fwd[9] = ckdmax - vtop
+let fwd[10] = pupmax - vtop
+let fwd[11] = -pdnmin
+let lag_fwd_max_v   = vecmax(fwd[0,1])
+let delay_fwd_max_v = vecmax(fwd)
+
 let offset_low_mv  = 1e3*((tap1 - ref1) + (tap2 - ref2))/2
 let offset_high_mv = 1e3*((tap3 - ref3) + (tap4 - ref4))/2
 let offset_mv = offset_high_mv
@@ -171,6 +208,10 @@ echo "ivmid_ua = $&ivmid_ua"
 echo "ivmid_low_ua = $&ivmid_low_ua"
 echo "vmid_release_v = $&vmid_release_v"
 echo "run_low_at_start = $&run_low_at_start"
+echo "lag_fwd_low_v = $&lag_fwd_low_v"
+echo "lag_fwd_high_v = $&lag_fwd_high_v"
+echo "lag_fwd_max_v = $&lag_fwd_max_v"
+echo "delay_fwd_max_v = $&delay_fwd_max_v"
 .endc
 
 .end

@@ -32,11 +32,14 @@ Xpump  clk en vref vout vdd 0 pump
 Vctl   ctl   0 pwl(0 30u 22u 30u 22.01u 0)
 Bload  vout  0 i = v(ctl)*tanh(v(vout)/0.2)
 
+* The step is capped at 0.2 ns. With steps of up to 1 ns the trapezoidal rule
+* carried the comparator's logic through a whole decision in one step, and
+* ngspice then stopped with "timestep too small" (design failures, note 18).
 .control
 set num_threads=1
 .include $ROOT/benches/startup_save.inc
 save ctl
-tran 1n 24u uic
+tran 1n 24u 0 0.2n uic
 .include $ROOT/benches/startup_scan.inc
 linearize v(vout)
 set wr_singlescale

@@ -80,7 +80,7 @@ isolbox and per-transfer skipping.
        transfer of each side rose to 0.52 and 0.62 V.
      - second-stage p-well, and the first transfer of each n-well
 
-Attempt 6 is the design as it stands, and attempt 7 was not kept. The
+Attempt 6 was the design until attempt 11 below, and attempt 7 was not kept. The
 doubler2 bench also recorded four attempts on its first transfers, with
 the first build's sizes (0.66 V at slow, and the stage locked), with
 doubled drivers and halved switches (0.59 to 0.63 V), with a 0.2 pF in
@@ -95,6 +95,51 @@ transfers of a cold start, whatever the selector's width, unless the well
 already sits above the stage input. No node of the stage is above its input
 before the first transfer, so a precharge from the stage's own nodes cannot
 place it there. Regulation and the load release stay within 0.3 V.
+
+The core bench, the drawn core alone in a cold start into 30 uA, then took
+six more attempts on the second stage's n-wells, judged on the schematic at
+typical. The following table lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 56 20 20
+
+   * - No.
+     - Change
+     - Largest forward bias
+     - Where
+   * - 8
+     - Second-stage n-well precharge devices removed.
+     - 0.586 V
+     - switch A source above its n-well
+   * - 9
+     - Weak precharge from vmid, 0.5 um by 4 um.
+     - 0.605 V
+     - the same
+   * - 10
+     - Each n-well tied to its own top plate by a 4 um PMOS gated by vout.
+     - 0.606 V
+     - the same
+   * - 11
+     - As 10, 16 um.
+     - 0.434 V
+     - the same
+   * - 12
+     - As 11, without the n-well hold capacitors.
+     - 0.450 V
+     - bottom plate above vmid
+   * - 13
+     - As 11, tied through a series pair gated by the opposite bottom
+       plate and by vout.
+     - 0.531 V
+     - second-stage p-well
+
+Attempt 11 is kept. On the extracted core it gives 0.51 to 0.56 V at the
+three corners, at the second-stage p-well above vmid, which the n-well lifts
+through the isolbox junction as it follows its plate. In the cold start the
+plates of a stage move together in a few tenths of a nanosecond, and a fix
+that meets 0.3 V probably has to limit that motion rather than speed up the
+wells.
 
 2. Comparator topology
 ======================

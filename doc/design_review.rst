@@ -161,8 +161,10 @@ The second reading gave the three cases below.
      - serious
      - A configuration of kind analog for the drawn core, with the mean,
        ripple and efficiency rows on the pump with the extracted core.
-     - Not built yet. The core is not drawn.
-     - Open, listed in ``signoff/pending``.
+     - Every whole-pump bench in ``signoff/pump.toml`` runs on the
+       extracted core, and ``signoff/core.toml`` signs the drawn core off.
+     - Built. The extracted core holds 30 uA at tt and fast but not at the
+       slow corner, see Section 5.
    * - 15
      - On a cold start the PMOS n-wells float while top plates rise, so the
        top-plate junction charges the well with a forward bias.
@@ -198,9 +200,8 @@ this version on the schematic unless marked otherwise.
      - 160,000 um2 of cap_cmim in the core in 50 um units, 6,667 um2 in the
        sense block, n-well hold capacitors as HV PMOS capacitors.
      - The README gives the MIM area of each block. DRC of the drawn core.
-     - Fixed on the schematic. The core is drawn by ``layout/core.py`` and
-       passed DRC in a trial configuration, and its configuration of kind
-       analog is not in CI yet.
+     - Fixed. The core is drawn by ``layout/core.py`` with 160,000 um2 of
+       MIM, and ``signoff/core.toml`` passes its DRC in CI.
    * - 14
      - The level shifter's latch nodes are kicked below ground at every
        input edge.
@@ -223,8 +224,9 @@ this version on the schematic unless marked otherwise.
        same side's n-well.
      - ``wells`` and efficiency with isolbox, LVS of the drawn core through
        the kit's KLayout deck.
-     - Fixed in the netlists and simulated. The drawn core's LVS is not in
-       CI yet.
+     - Fixed in the netlists and simulated. The drawn core matches in the
+       kit's KLayout LVS deck in CI, which stands in for signoff's LVS, and
+       the whole-pump benches simulate the extracted core with its boxes.
    * - 17
      - Comparator mismatch spread the output about 3.5 times the budget.
      - serious
@@ -287,9 +289,12 @@ this version on the schematic unless marked otherwise.
        its stage input.
      - serious
      - Each stage's n-wells fed from its own input by an HV PMOS gated by
-       its own output.
-     - ``wells`` split by window and group at every corner.
-     - Fixed as planned. The wells row stays open, see Section 5.
+       its own output. In the second stage each n-well is now tied to its
+       own top plate by a PMOS gated by vout, which followed the plates'
+       cold-start edges better.
+     - ``wells`` split by window and group at every corner, ``core_wells``
+       on the extracted core.
+     - Fixed as planned. The wells rows stay open, see Section 5.
    * - 25
      - A StrongARM on vdd cannot keep its input pair saturated with its
        inputs at 1.20 V.
@@ -319,18 +324,30 @@ this version on the schematic unless marked otherwise.
 5. Open cases
 =============
 
-Two cases stay open after this round, and both are in ``signoff/pending``.
+Four cases stay open after the sign-off run of this version on the
+extracted core, and all of them are in ``signoff/pending``.
 
-The first is the well forward bias (cases 6 and 15, findings 15 and 24). The
-start-up run at typical gives 0.67 V. The worst junction is not a switch but
-the drain of the comparator's strobe-delay inverter, whose output is kicked
-below ground at every clock edge (failure note 19). The switches reach
-0.53 V in the start-up window, 0.40 V while en is low, 0.23 V in regulation
-and none at the load release, and the level shifters 0.11 V.
+The first is the well forward bias (cases 6 and 15, findings 15 and 24).
+The start-up runs give 0.566 V at tt and 0.614 V at the slow corner. The
+worst junction is the drain of the comparator's strobe shifter NMOS, whose
+node is kicked below ground at every clock edge. The switches reach 0.54
+and 0.56 V at the second stage's p-well B above vmid, and the level
+shifters 0.27 and 0.28 V. The core bench on the extracted core gives 0.51
+to 0.56 V at the same p-well.
 
-The second is a simulator stop. ngspice ends 9 of the 18 regulation runs and
-the start-up runs at the slow and fast corners with "timestep too small",
-mostly while the comparator decides, and signoff voids those runs. The rows
-they feed are listed with a reason that starts with 'tool:' and with the
-figures of the runs that completed, all of which are within their limits
-(failure note 18).
+The second is the stress row. The second stage's top plates overshoot vout
+by the drop across the output switch at each transfer, and their n-wells
+follow them through the tie to the top plate. With the supply at 1.35 V the
+n-well A reaches 3.73 V at tt and 3.75 V at the slow corner against the
+substrate, above the 3.6 V limit.
+
+The third is the slow corner on the extracted core. The schematic core holds
+30 uA at slow with 46% of the transfers running, while the extracted core
+runs every transfer and its output falls slowly from 2.96 V, so
+``holds_30ua`` fails at slow (design failures, note 25).
+
+The fourth is a simulator stop. ngspice ends 3 of the 18 regulation runs and
+the fast start-up run with "timestep too small" in an isolbox diode, and
+signoff voids those runs. The rows they feed are listed with a reason that
+starts with 'tool:' and with the figures of the runs that completed, all of
+which are within their limits (failure note 18).

@@ -220,10 +220,24 @@ copies of the isolbox model without its breakdown, reverse leakage, series
 resistance or high-injection terms. Backward Euler ran four collapsing decks
 through and gear at reltol 1e-4 three, at three to five and about two times
 the CPU time. A rerun with gear inside the deck after a stop does not serve,
-since signoff voids a run whose log holds the stop. The start-up and heavy
-benches now run with gear at reltol 1e-4. The regulation bench keeps the
-trapezoidal rule for CPU time, and its runs that stop are listed as open with
-their corner and time. The cause is not found.
+since signoff voids a run whose log holds the stop.
+
+A run saved up to the stop showed the cause. The steps had grown to the
+1 ns limit that the clock period sets, and the last step accepted carried
+the comparator's logic through a whole decision at once, with the tail
+drive, the SR latch and run all switching within it. The strobe and eval
+nodes rang from step to step, as the trapezoidal rule does on a node whose
+time constant is far below the step. No step from that point converged,
+down to 1e-21 s. ngspice names the first device whose convergence test
+fails, which is the isolbox's large diode, and with the boxes taken out it
+named the supply node. The KLU solver, a step cap of 0.5 ns, trtol=1,
+chgtol of 1e-17, damping with xmu 0.2, gear at reltol 5e-4 and the
+trapezoidal rule at reltol 2e-4 or 1e-4 each still stopped one or more of
+the four decks that stopped with KLU. Gear at reltol 1e-4 runs through but
+costs 113 s of CPU per simulated microsecond against 30. The whole-pump
+benches now cap the step at 0.2 ns with the KLU solver. That ran all 18
+regulation runs through, and the four decks that had stopped with KLU
+alone, at about 1.3 times the CPU of the uncapped step.
 
 19. Strobe-delay node kicked below ground
 =========================================
@@ -233,8 +247,17 @@ The start-up bench at typical shows the comparator's strobe-delay node lag
 of the long NMOS that drives it. When the clock buffer falls, the gate
 overlap of the two long inverter devices pulls lag down, and the NMOS
 capacitor that loads lag is off near ground, so little holds it. The sense
-bench has no junction scan, so it did not show this. It is not fixed yet. A load that also holds lag near ground,
-such as a PMOS capacitor to vdd beside the NMOS one, is the planned fix.
+bench had no junction scan, so it did not show this. A PMOS capacitor to vdd
+beside the NMOS one, tried in a deck of the delay stage alone, still let lag
+fall 0.19 to 0.33 V below ground, since the channel charge of the long
+devices is as large as any load of reasonable size. The stage is now a
+current-starved inverter. The long devices keep their gates on the rails,
+minimum-size switches on the rail side do the switching, and lag now
+stays within 0.06 to 0.11 V of the rails in the sense bench, which prints
+it as ``delay_fwd_max_v``. A first cut with an 8 um2 load capacitor raised the
+comparator's vdd current from 1.72 to 1.93 uA at typical. lag ends each high
+half 0.2 to 0.3 V below vdd, so the first restoring inverter's LV PMOS
+conducted. An HV PMOS there and a 4.4 um2 load brought it to 1.52 uA.
 
 20. Drawn core refused by the LVS of signoff and of the kit
 ===========================================================
@@ -251,3 +274,80 @@ lines and the drawn widths. The deck gives each box's NWell terminal a net
 of its own, so the wire from the ring to its n-well is not checked. The
 first stand-in also read a database that the deck had not rewritten, so a
 faulted layout looked clean, and the run folder is now emptied first.
+
+21. Second-stage n-well passed by its top plate in the cold start
+=================================================================
+
+The core bench showed 0.50 to 0.58 V of forward bias between a second-stage
+top plate and its n-well at every rising plate edge while vout was below or
+near vmid. In the cold start each plate pair moves as a whole in a few
+tenths of a nanosecond, since the output switch cannot clamp a plate near a
+vout far below it. The selector that ties the well to the rising plate is
+gated by the opposite plate, so it engages only halfway through the edge.
+The precharge device, fed from vmid and gated by vout, also drained the well
+back to vmid in every low phase. Each n-well is now tied to its own top
+plate by a 16 um device gated by vout, which is on before the edge and turns
+off once vout nears the plate. This brought the figure to 0.43 to 0.51 V on
+the schematic. The row is still missed, because the p-wells are now lifted
+above vmid through the isolbox junction as the n-wells follow their plates.
+
+22. Extracted core slower than the schematic
+============================================
+
+Magic writes every finger as a device of its own, so the extracted core held
+382 transistors against the schematic's 98 and cost 63 s of CPU per
+simulated microsecond against 12. The extraction script now merges the
+fingers of each transistor into one device with ng and the summed junction
+areas, which the kit's model reads exactly. The core bench then costs 15 s
+per simulated microsecond on the extracted core.
+
+23. First-stage p-well forward-biased when en falls
+===================================================
+
+At ss, 1.35 V and -20 C the first doubler's bench showed 0.324 V between
+p-well B and top plate B, 1 ns after en fell during a transfer. The disable
+pull-down drops bottom plate B in under a nanosecond and top B falls from
+2.11 to 0.86 V. The p-well's selector to top B then has about 0.7 V of gate
+drive, so the p-well follows mainly through its isolbox junction to n-well
+B, which the 1 pF hold capacitor kept still. Hold capacitors of 0.2 pF let
+the n-well and the p-well follow, for 0.292 V at that crossing. Three times
+wider p-well selectors gave 0.320 V, a four times wider clamp 0.344 V, since
+its gate couples the rising disable into the p-well, and a weaker disable
+pull-down 0.321 V, since the next inverter restores the fast edge.
+
+24. Dead time short at ff and -20 C
+===================================
+
+The clock generator's dead-time line is set by the mobility of its long
+inverters. It gave 1.98 ns at ff, 1.35 V and -20 C against at least 2 ns,
+and 4.43 ns at ss, 1.05 V and 85 C. Channels of 1.24 um in place of 1.20 um
+give 2.10 and 4.69 ns. No all-MOS line tried tracked better than a ratio of
+about 2.2 between those two crossings (HV devices 4.1, short stages on gate
+loads 2.6, 0.6 um and 2.0 um channels 2.3 and 2.2, one device kind setting
+the delay 2.3).
+
+25. Extracted core weak at the slow corner
+==========================================
+
+The sign-off run on the extracted core shows the pump unable to hold 30 uA
+at the slow corner. The regulation runs there run every transfer in the
+30 uA window and vout falls from 2.96 V, while the schematic core in the
+same deck runs 46% of the transfers and holds 2.998 V. At no load the
+extracted core runs about six times as many transfers as the schematic one
+and draws 60 uA from the supply against 14 uA, and 37 to 184 uA over the
+mismatch samples. At tt and fast the two agree. The extraction adds 3.9 pF of
+wiring, merges fingers and sets the kit's post-layout mode, and which of
+these takes the charge at slow is not found yet.
+
+26. Second-stage n-well above 3.6 V at the top of the supply
+============================================================
+
+The second stage's top plates overshoot vout at each transfer by the drop
+across the output switch, 0.43 V at 1.20 V and 0.72 V at 1.35 V. Since
+note 21 each n-well is tied to its own top plate, and the plate's junction
+to the well holds the well within a diode of the plate in any case, so the
+n-well follows the peaks. With the supply at 1.35 V n-well A reaches
+3.73 V at tt and 3.75 V at slow against the substrate, and the stress row
+is missed. A well held lower would forward-bias the plate's junction, so
+the overshoot itself has to shrink, through a stronger output switch or a
+slower second-stage plate edge.

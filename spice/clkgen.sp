@@ -182,22 +182,23 @@ Mno_n4    start2 delayed vss   vss    sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 * ------------------------------------------------------------------------------
 * Dead-time delay line
 * ------------------------------------------------------------------------------
-* Five long-channel inverters from the state. Mobility and threshold move
-* the other way with temperature at this length, so the delay changes little
-* between the corners: the dead time is 2.7 ns at least at fast and 3.6 ns
-* at most at slow.
+* Five long-channel inverters from the state. Mobility sets their delay, so
+* it is shortest fast and cold and longest slow and hot. The dead time is
+* 2.1 ns at ff, 1.35 V and -20 C and 4.7 ns at ss, 1.05 V and 85 C, a ratio
+* of 2.2 that neither HV stages, short stages on MOS loads nor a PMOS or
+* NMOS weighted line made smaller.
 
-* 1.2 um long, for 2.7 ns at fast
-Mdd_p1    dd1    stateb vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.20u  ng=1
-Mdd_n1    dd1    stateb vss    vss    sg13_lv_nmos  w=0.15u  l=1.20u  ng=1
-Mdd_p2    dd2    dd1    vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.20u  ng=1
-Mdd_n2    dd2    dd1    vss    vss    sg13_lv_nmos  w=0.15u  l=1.20u  ng=1
-Mdd_p3    dd3    dd2    vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.20u  ng=1
-Mdd_n3    dd3    dd2    vss    vss    sg13_lv_nmos  w=0.15u  l=1.20u  ng=1
-Mdd_p4    dd4    dd3    vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.20u  ng=1
-Mdd_n4    dd4    dd3    vss    vss    sg13_lv_nmos  w=0.15u  l=1.20u  ng=1
-Mdd_p5    delayed dd4   vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.20u  ng=1
-Mdd_n5    delayed dd4   vss    vss    sg13_lv_nmos  w=0.15u  l=1.20u  ng=1
+* 1.24 um long, for 2.1 ns fast and cold, since the delay goes as L squared
+Mdd_p1    dd1    stateb vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.24u  ng=1
+Mdd_n1    dd1    stateb vss    vss    sg13_lv_nmos  w=0.15u  l=1.24u  ng=1
+Mdd_p2    dd2    dd1    vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.24u  ng=1
+Mdd_n2    dd2    dd1    vss    vss    sg13_lv_nmos  w=0.15u  l=1.24u  ng=1
+Mdd_p3    dd3    dd2    vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.24u  ng=1
+Mdd_n3    dd3    dd2    vss    vss    sg13_lv_nmos  w=0.15u  l=1.24u  ng=1
+Mdd_p4    dd4    dd3    vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.24u  ng=1
+Mdd_n4    dd4    dd3    vss    vss    sg13_lv_nmos  w=0.15u  l=1.24u  ng=1
+Mdd_p5    delayed dd4   vdd    vdd    sg13_lv_pmos  w=0.30u  l=1.24u  ng=1
+Mdd_n5    delayed dd4   vss    vss    sg13_lv_nmos  w=0.15u  l=1.24u  ng=1
 
 * fast complement, minimum size
 Mdd_p6    delayedb delayed vdd vdd    sg13_lv_pmos  w=0.30u  l=0.13u  ng=1

@@ -12,13 +12,4 @@ Xls2   ph2 ph2b p2 p2b vmid vss                lvlshift
 Xd1    ph1 ph1b ph2 ph2b en vdd vmid vss       doubler1
 Xd2    p1 p1b p2 p2b vmid vout vss             doubler2
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-Cwp1   p1   vss 20f
-Cwp1b  p1b  vss 20f
-Cwp2   p2   vss 20f
-Cwp2b  p2b  vss 20f
-Cwmid  vmid vss 0.3p
-
 .ends core

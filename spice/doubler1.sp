@@ -131,12 +131,17 @@ Mclampb pwb  disable topb pwb sg13_hv_nmos w=4u l=0.45u ng=1                    
 * ------------------------------------------------------------------------------
 * n-well hold capacitors
 * ------------------------------------------------------------------------------
-* HV PMOS in the n-well with the gate at ground, 1 pF each. A gate at vmid
+* HV PMOS in the n-well with the gate at ground, 0.2 pF each. A gate at vmid
 * would leave them in depletion, since the n-well sits at vmid while its
 * side is low, and at vdd they would be near threshold at the slow corner.
 * Against ground they are inverted from 0.7 V upwards.
-Mhola  nwa  vss  nwa  nwa  sg13_hv_pmos w=40u  l=5u    ng=4                     $ 1 pF
-Mholb  nwb  vss  nwb  nwb  sg13_hv_pmos w=40u  l=5u    ng=4                     $ 1 pF
+* When en falls in a transfer, the high top plate drops below vdd in under
+* a nanosecond while the opposite plate stays near vdd, so the p-well
+* selector has no drive and the p-well follows mainly through its isolbox
+* to the n-well. A large hold capacitor kept the n-well still, and 1 pF left
+* the p-well 0.32 V forward at ss, 1.35 V and -20 C.
+Mhola  nwa  vss  nwa  nwa  sg13_hv_pmos w=8u   l=5u    ng=1                     $ 0.2 pF, lets the n-well follow its plate
+Mholb  nwb  vss  nwb  nwb  sg13_hv_pmos w=8u   l=5u    ng=1                     $ 0.2 pF, lets the n-well follow its plate
 
 * ------------------------------------------------------------------------------
 * p-well isolation

@@ -1,8 +1,9 @@
 * ==============================================================================
 * doubler2.sp    Second cross-coupled voltage doubler, vmid to vout
 * ==============================================================================
-* Same switch and well arrangement as doubler1. The bottom-plate inverters
-* run on vmid and take their gates from the level shifters.
+* Same switch and well arrangement as doubler1, except that each n-well is
+* tied to its own top plate during the cold start. The bottom-plate
+* inverters run on vmid and take their gates from the level shifters.
 
 .subckt doubler2 p1 p1b p2 p2b vmid vout vss
 
@@ -57,16 +58,21 @@ Mspb1  nwb  topa topb nwb  sg13_hv_pmos w=8u   l=0.4u  ng=2
 Mspb2  nwb  topb vout nwb  sg13_hv_pmos w=8u   l=0.4u  ng=2
 
 * ------------------------------------------------------------------------------
-* n-well precharge and hold
+* n-well tie and hold during the cold start
 * ------------------------------------------------------------------------------
-* Each n-well is fed from vmid while vout is a threshold or more below vmid,
-* and the device turns itself off once vout has risen above vmid.
-Mprea  nwa  vout vmid nwa  sg13_hv_pmos w=2u   l=0.4u  ng=1
-Mpreb  nwb  vout vmid nwb  sg13_hv_pmos w=2u   l=0.4u  ng=1
+* While vout is a threshold or more below a top plate, each n-well is tied
+* to its own top plate, which is then the highest node in the well. The
+* device turns itself off once vout has risen near the top plate.
+* At each edge of a cold start the plate pair moves as a whole in a few
+* tenths of a ns, and a tie that is already on lets the well follow. Fed
+* from vmid, the well fell back to vmid in every low phase and lagged the
+* next rising plate by 0.5 V, as the selectors engage only mid-edge.
+Mprea  nwa  vout topa nwa  sg13_hv_pmos w=16u  l=0.4u  ng=4                     $ at tt 4u lagged 0.61 V, 16u 0.43 V
+Mpreb  nwb  vout topb nwb  sg13_hv_pmos w=16u  l=0.4u  ng=4                     $ at tt 4u lagged 0.61 V, 16u 0.43 V
 * The hold capacitors are HV PMOS in the n-well with the gate at vmid, 0.2 pF
 * each. The n-well sits near vout, about 1 V above vmid once running, so
-* they are inverted there, and they carry no charge while the precharge
-* acts. A larger hold slows the n-well where a top plate passes vout.
+* they are inverted there. A larger hold slows the n-well where a top plate
+* passes vout.
 Mhola  nwa  vmid nwa  nwa  sg13_hv_pmos w=10u  l=4u    ng=1
 Mholb  nwb  vmid nwb  nwb  sg13_hv_pmos w=10u  l=4u    ng=1
 

@@ -69,9 +69,11 @@ Mnr_n     notready  ready     vss       vss       sg13_lv_nmos  w=0.15u  l=0.13u
 * ------------------------------------------------------------------------------
 * Strobe delay
 * ------------------------------------------------------------------------------
-* One long inverter delays both clock edges. Its channel charge sets the
-* delay, which moves less across corners than a short inverter's because the
-* mobility rises where the overdrive falls.
+* One current-starved inverter delays both clock edges. Its long devices set
+* the delay, which moves less across corners than a short inverter's because
+* the mobility rises where the overdrive falls. Their gates sit on the rails,
+* so no channel charge is switched into lag. Short switches on the rail side
+* do the switching, and their small channel charge stays off lag.
 
 * input buffer
 Mcb_p1    clkn      clk       vdd       vdd       sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
@@ -79,14 +81,18 @@ Mcb_n1    clkn      clk       vss       vss       sg13_lv_nmos  w=0.30u  l=0.13u
 Mcb_p2    clkb      clkn      vdd       vdd       sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
 Mcb_n2    clkb      clkn      vss       vss       sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 
-* long inverter and load
-Mdl_p1    lag       clkn      vdd       vdd       sg13_lv_pmos  w=0.15u  l=5.00u  ng=1  $ rising delay
-Mdl_n1    lag       clkn      vss       vss       sg13_lv_nmos  w=0.15u  l=10.0u  ng=1  $ falling delay
-Mdl_c1    vss       lag       vss       vss       sg13_lv_nmos  w=1.85u  l=2.00u  ng=1  $ load, sets both delays
+* current-starved inverter and load
+Mdl_p0    pullup    clkn      vdd       vdd       sg13_lv_pmos  w=0.15u  l=0.13u  ng=1  $ switch, minimum size
+Mdl_p1    lag       vss       pullup    vdd       sg13_lv_pmos  w=0.15u  l=4.80u  ng=1  $ rising delay, 21 ns at typical
+Mdl_n1    lag       vdd       pulldown  vss       sg13_lv_nmos  w=0.15u  l=10.0u  ng=1  $ falling delay, 21 ns at typical
+Mdl_n0    pulldown  clkn      vss       vss       sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  $ switch, minimum size
+Mdl_c1    vss       lag       vss       vss       sg13_lv_nmos  w=2.20u  l=2.00u  ng=1  $ load, small to keep its charging current low
 
-* restoring inverters, the first one long to limit its crossover current
-Mdl_p2    clkdn     lag       vdd       vdd       sg13_lv_pmos  w=0.15u  l=1.00u  ng=1
-Mdl_n2    clkdn     lag       vss       vss       sg13_lv_nmos  w=0.15u  l=1.00u  ng=1
+* restoring inverters
+* The node lag ends each high half period 0.2 to 0.3 V below vdd, so the first
+* PMOS is an HV device, whose higher threshold keeps it off there.
+Mdl_p2    clkdn     lag       vdd       vdd       sg13_hv_pmos  w=0.30u  l=0.40u  ng=1
+Mdl_n2    clkdn     lag       vss       vss       sg13_lv_nmos  w=0.15u  l=1.00u  ng=1  $ long to limit crossover current
 Mdl_p3    clkd      clkdn     vdd       vdd       sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
 Mdl_n3    clkd      clkdn     vss       vss       sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 

@@ -51,52 +51,54 @@ The top level, `pump` in `spice/pump.sp`, has the following pins.
 
 ## 3. Results
 
-All figures below are schematic simulations from one `signoff run signoff/pump.toml` of this version, with no layout extracted, except the start-up figures, which come from `signoff sim signoff/pump.toml startup --corner tt,slow,fast --samples 0` of the same netlists and options. The specification gives the mean output, ripple and efficiency on the extracted layout, which is not simulated yet. ngspice stops 9 of the 18 regulation runs and the start-up runs at the slow and fast corners with "timestep too small" (failure note 18 in `doc/failures.rst`), and signoff voids a run that stops, so those rows are open with the figures of the runs that completed. Each row names the bench and the runs behind its figure.
+The whole-pump figures below come from one `signoff run signoff/pump.toml` of this version, in which the core is the drawn core's extracted netlist (Magic's capacitance extraction with the isolbox devices added) and the clock generator and comparator are schematic netlists. signoff labels these rows "schematic" because two of the blocks are not drawn. The block benches' figures are schematic. ngspice stops 3 of the 18 regulation runs and the fast start-up run with "timestep too small" (failure note 18 in `doc/failures.rst`), and signoff voids a run that stops, so the rows they feed are open with the figures of the runs that completed. Each row names the bench and the runs behind its figure.
 
-| Row | Limit | Result | Runs | Status |
+| Row | Limit | Result, extracted core | Runs | Status |
 |---|---|---|---|---|
-| Mean Vout at 30 uA, typical | 2.85 to 3.15 V | none | regulation, tt stops at 7.39 us | open, tool |
-| Mean Vout at 30 uA, every corner | 2.85 to 3.15 V | 3.014 V | regulation, fast (tt and slow stop) | open, tool |
-| Mean Vout at 0 uA, with mismatch | 2.85 to 3.15 V | 3.010 to 3.039 V | regulation, 9 of 18 runs | open, tool |
-| Mean Vout at 30 uA, with mismatch | 2.85 to 3.15 V | 2.998 to 3.028 V | regulation, 9 of 18 runs | open, tool |
-| Ripple at 0 uA | at most 150 mV | 20.9 to 48.8 mV | regulation, 9 of 18 runs | open, tool |
-| Ripple at 30 uA | at most 150 mV | 30.5 to 61.5 mV | regulation, 9 of 18 runs | open, tool |
-| Start-up, enable to within 5% | at most 25 us | 3.28 us | startup, tt (slow and fast stop) | open, tool |
-| Final Vout of the start-up bench | 2.85 to 3.15 V | 3.007 V | startup, tt | open, tool |
-| Largest terminal-pair voltage | at most 3.6 V | 3.46 V | startup, tt | open, tool |
-| Largest well forward bias | at most 0.3 V | 0.67 V | startup, tt | missed |
-| Efficiency at 30 uA, typical | at least 40% | 47.8 to 49.0% | regulation, tt samples 2, 3, 5 | open, tool |
-| No-load supply current, typical | at most 40 uA | 17.0 to 18.0 uA | regulation, tt samples 2, 3, 5 | open, tool |
-| The pump holds 30 uA | skips at least once | skips in every completed run | regulation, 9 of 18 runs | open, tool |
-| Mean Vout at 50 uA, slow, stretch | 2.85 to 3.15 V | 2.992 V | heavy, slow | met |
-| Efficiency, stretch | at least 50% | 47.8 to 49.0% | regulation, tt samples | missed |
-| Model start-up error | at most 15% | none | no model yet | open |
-| Control logic rows and flow | | none | no logic yet | open |
+| Mean Vout at 30 uA, typical | 2.85 to 3.15 V | 3.005 V | regulation, tt | met |
+| Mean Vout at 30 uA, every corner | 2.85 to 3.15 V | 2.957 to 3.012 V | regulation, tt, slow, fast | met, slow does not hold |
+| Mean Vout at 0 uA, with mismatch | 2.85 to 3.15 V | 3.003 to 3.035 V | regulation, 15 of 18 runs | open, tool |
+| Mean Vout at 30 uA, with mismatch | 2.85 to 3.15 V | 2.955 to 3.024 V | regulation, 15 of 18 runs | open, tool |
+| Ripple at 0 uA | at most 150 mV | 8.0 to 46.3 mV | regulation, tt, slow, fast | met |
+| Ripple at 30 uA | at most 150 mV | 34.3 to 57.5 mV | regulation, tt, slow, fast | met |
+| Start-up, enable to within 5% | at most 25 us | 3.44 and 10.54 us | startup, tt and slow (fast stops) | open, tool |
+| Final Vout of the start-up bench | 2.85 to 3.15 V | 3.007 and 2.901 V | startup, tt and slow | open, tool |
+| Largest terminal-pair voltage | at most 3.6 V | 3.73 and 3.75 V | startup, tt and slow | missed |
+| Largest well forward bias | at most 0.3 V | 0.566 and 0.614 V | startup, tt and slow | missed |
+| Efficiency at 30 uA, typical | at least 40% | 41.2% | regulation, tt | met |
+| No-load supply current, typical | at most 40 uA | 19.3 uA | regulation, tt | met |
+| The pump holds 30 uA | skips at least once | skips at tt and fast, none at slow | regulation, 15 of 18 runs | missed at slow |
+| Mean Vout at 50 uA, slow, stretch | 2.85 to 3.15 V | 2.888 V, no skip | heavy, slow | met, does not hold |
+| Efficiency, stretch | at least 50% | 41.2% | regulation, tt | missed |
+| Model start-up error | at most 15% | none | no model bench yet | open |
+| Control logic rows and flow | | none | not wired yet | open |
+
+The extracted core does not hold 30 uA at the slow corner. The same deck with the schematic core holds 2.998 V there with 46% of the transfers running, 53.6% efficiency and 14.0 uA at no load (`signoff sim signoff/pump.toml regulation --corner slow --samples 0 --schematic`). The cause is open (failure note 25). The stress row is missed at the top of the supply range, where the second stage's n-wells follow their top plates' overshoot (failure note 26).
 
 The block benches' rows are all met on the schematic at tt, slow and fast, as the following table gives.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| Dead time between phases | at least 2 ns | 2.69 to 3.40 ns | clkgen |
-| Narrowest phase pulse | at least 40 ns | 46.1 to 47.1 ns | clkgen |
+| Dead time between phases | at least 2 ns | 2.85 to 3.59 ns | clkgen |
+| Narrowest phase pulse | at least 40 ns | 45.9 to 46.9 ns | clkgen |
 | Lost, double and held toggles | 0 | 0 | clkgen |
 | Level shifter kick below ground | at most 200 mV | 100 to 115 mV | lvlshift |
 | Level shifter wells | at most 0.3 V | 0.10 to 0.12 V | lvlshift |
-| First-stage wells, near regulation | at most 0.3 V | 0.17 to 0.25 V | doubler1 |
+| First-stage wells, near regulation | at most 0.3 V | 0.23 to 0.25 V | doubler1 |
 | Second-stage wells, open circuit | at most 0.3 V | 0.09 to 0.26 V | doubler2 |
-| First-stage NMOS switch resistance | at most 100 ohm | 16 to 49 ohm | doubler1 |
-| Second-stage open-circuit gain | at least 1.85 | 1.935 to 1.951 | doubler2 |
-| Comparator offset, no mismatch | within 15 mV | 0.35 to 0.65 mV | sense |
+| First-stage NMOS switch resistance | at most 100 ohm | 16 to 48 ohm | doubler1 |
+| Second-stage open-circuit gain | at least 1.85 | 1.934 to 1.950 | doubler2 |
+| Comparator offset, no mismatch | within 15 mV | 0.33 to 0.64 mV | sense |
 
-The comparator's offset over 20 fixed-seed mismatch samples a corner (`make mismatch`, with the earlier strobe shifter) is 3.62, 3.28 and 3.65 mV at 1 sigma at tt, slow and fast (`doc/mismatch.rst`). Its strobe follows the clock edge by 21.3 to 25.8 ns and it decides within 5.8 to 11.7 ns near the trip. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+The drawn core passes DRC and the kit's LVS deck in `signoff run signoff/core.toml`, and its own bench gives 0.551, 0.561 and 0.512 V of well forward bias at tt, slow and fast on the extracted core. The core measures 231,680 um2. The comparator's offset over 20 fixed-seed mismatch samples a corner (`make mismatch`, with the earlier strobe shifter) is 3.62, 3.28 and 3.65 mV at 1 sigma at tt, slow and fast (`doc/mismatch.rst`). Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## 4. Simulation time
 
-The whole pump costs 38 to 48 s of CPU for each simulated microsecond with the trapezoidal rule at reltol 1e-3, and the heavy bench, with gear at reltol 1e-4, about 177 s, each measured on one thread while the sign-off run kept eight runs on the eight cores. The sign-off run behind the table took 10,089 s of CPU, 2,500 s of it in start-up runs with gear that were stopped and replaced by the trapezoidal ones, and 1,433 s of wall time on 8 cores. `make test` adds under a minute of CPU for its tests, the drawn core and the kit-rules check. A machine with fewer cores takes proportionally longer.
+The whole-pump benches run with the KLU solver and a 0.2 ns step cap. On the extracted core they cost about 25 s of CPU per simulated microsecond in regulation at tt, 34 s in the start-up bench and 57 s in the heavy bench at slow, which runs every transfer. The schematic core costs about 24 s in the same regulation deck at slow. These are wall times of single-threaded runs while eight runs shared the eight cores. The sign-off run behind the table took 6,331 s of CPU and 1,381 s of wall time on 8 cores, and `signoff run signoff/core.toml` 226 s of CPU. `make test` adds about a minute of CPU for its tests, the drawn core, its extraction and the kit-rules check. A machine with fewer cores takes proportionally longer.
 
 ## 5. Files
 
-Each block is one hand-written SPICE subcircuit in `spice/`. The levels above, `core.sp` and `pump.sp`, hold only instances and estimated wire loads. The benches in `benches/` are plain ngspice decks, and `scripts/` holds the measurement code that reads their waveforms and the project's own kit-rules check. `layout/core.py` draws the core with gdstk and the kit's KLayout PCells into `build/layout/core.gds`, `scripts/extract_core.py` writes its extracted netlist (Magic's capacitance extraction with the isolbox devices added) and runs the kit's LVS deck on it, and `signoff/core.toml` signs the drawn core off with DRC, that LVS and the extraction. `scripts/plot_layout.py` renders `doc/figures/core_layout.png` from the layout. The sizing scripts in `sizing/` draw gm/ID, switch-resistance and delay tables from ngspice. `doc/design_review.rst` keeps the review of the plan, `doc/failures.rst` the design failures met, `doc/attempts.rst` the recorded attempts on rows still missed, `doc/mismatch.rst` the comparator's mismatch sweep and `doc/crossings.rst` the block benches at the off-corner crossings.
+Each block is one hand-written SPICE subcircuit in `spice/`. The levels above, `core.sp` and `pump.sp`, hold only instances, and `pump.sp` the estimated wire loads of the blocks that are not drawn. The benches in `benches/` are plain ngspice decks, and `scripts/` holds the measurement code that reads their waveforms and the project's own kit-rules check. `layout/core.py` draws the core with gdstk and the kit's KLayout PCells into `build/layout/core.gds`, `scripts/extract_core.py` writes its extracted netlist (Magic's capacitance extraction with the isolbox devices added) and runs the kit's LVS deck on it, and `signoff/core.toml` signs the drawn core off with DRC, that LVS and the extraction. `scripts/plot_layout.py` renders `doc/figures/core_layout.png` from the layout. The sizing scripts in `sizing/` draw gm/ID, switch-resistance and delay tables from ngspice. `doc/design_review.rst` keeps the review of the plan, `doc/failures.rst` the design failures met, `doc/attempts.rst` the recorded attempts on rows still missed, `doc/mismatch.rst` the comparator's mismatch sweep and `doc/crossings.rst` the block benches at the off-corner crossings.
 
 ## 6. Tools and commands
 
