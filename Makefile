@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON  ?= python3
 
-.PHONY: sim test generate build scans unit layout extract signoff pending sizing mismatch crossings figures clean
+.PHONY: sim test generate build scans unit layout extract logic flow signoff pending sizing mismatch crossings curves noise figures clean
 
 SCAN := $(PYTHON) scripts/stress_scan.py
 
@@ -19,7 +19,7 @@ sim:
 # ------------------------------------------------------------------------------
 # Project tests and sign-off
 # ------------------------------------------------------------------------------
-test: build unit layout extract signoff pending
+test: build unit layout extract logic flow signoff pending
 
 # ------------------------------------------------------------------------------
 # Generated scans
@@ -34,7 +34,7 @@ STARTUP_GROUPS  := --group switches=*.xd?.mn[ab],*.xd?.mp[ab],*.xd?.ms*,*.xd?.mp
 
 generate:
 	@mkdir -p build/scans
-	$(SCAN) --netlist spice/*.sp --top "xpump clk en vref vout vdd 0 pump" $(STARTUP_WINDOWS) $(STARTUP_GROUPS) \
+	$(SCAN) --netlist spice/*.sp --top "xpump clk en vref vout pgood vdd 0 pump" $(STARTUP_WINDOWS) $(STARTUP_GROUPS) \
 		--scan build/scans/startup_scan.inc --save build/scans/startup_save.inc
 	$(SCAN) --netlist spice/lvlshift.sp --top "xdut1 ph1 ph1b p1 p1b vmid 0 lvlshift" \
 		--top "xdut2 ph2 ph2b p2 p2b vmid 0 lvlshift" \
@@ -82,7 +82,24 @@ extract: layout
 figures: layout
 	$(PYTHON) scripts/plot_layout.py
 
-signoff:
+# ------------------------------------------------------------------------------
+# Control logic
+# ------------------------------------------------------------------------------
+# The whole-pump decks run pump_ctrl in Icarus through d_cosim, so its
+# compiled form must exist before they run. The flow script takes it through
+# the kit's stock OpenROAD flow into build/flow.
+
+logic:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/pump_ctrl.vvp rtl/pump_ctrl.sv
+
+flow:
+	bash flow/run.sh build/flow
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+signoff: logic
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -105,6 +122,27 @@ mismatch:
 crossings:
 	signoff sim sweeps/crossings.toml clkgen lvlshift doubler1 doubler2 sense -j 4 \
 		--corner ss_hot,ff_cold,ff_low,ss_high,ss_passive,ff_passive --out build/crossings
+
+# The datasheet curves are whole-pump runs on the extracted core against load
+# and at start-up, kept in doc/curves.rst with the comparator noise estimate.
+# A run that ngspice stops does not end the sweep. The points that the
+# trapezoidal rule stopped in the recorded sweep are repeated with Gear, and
+# the plot script lists any run it lacks.
+
+CURVE_LOADS := 0,5u,10u,20u,30u,40u,50u
+
+curves:
+	-signoff sim sweeps/curves.toml load --corner tt,slow,fast --samples 0 --at iload=$(CURVE_LOADS) -j 4 --out build/curves/load
+	-signoff sim sweeps/curves.toml load --corner tt --samples 0 --at iload=40u,50u -D method=gear --out build/curves/load_gear_tt
+	-signoff sim sweeps/curves.toml load --corner fast --samples 0 --at iload=50u -D method=gear --out build/curves/load_gear_fast
+	-signoff sim sweeps/curves.toml startup --corner tt,slow,fast --samples 0 -j 3 --out build/curves/startup
+	-signoff sim sweeps/curves.toml startup --corner slow,fast --samples 0 -D method=gear -j 2 --out build/curves/startup_gear
+	$(PYTHON) scripts/plot_datasheet.py --load build/curves/load build/curves/load_gear_tt build/curves/load_gear_fast \
+		--startup build/curves/startup build/curves/startup_gear
+
+noise:
+	signoff sim sweeps/curves.toml noise --corner tt,slow,fast --samples 0 --out build/curves/noise
+	signoff sim sweeps/curves.toml noise --corner tt,slow,fast --samples 0 --at vmid_bias=1.6 --out build/curves/noise_low
 
 # ------------------------------------------------------------------------------
 # Sizing tables

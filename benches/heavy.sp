@@ -13,7 +13,8 @@ heavy testbench
 * last microsecond.
 .include $ROOT/spice/core.sp
 .include $ROOT/spice/pump.sp
-Xpump  clk en vref vout vdd 0 pump
+Xpump  clk en vref vout pgood vdd 0 pump
+.model logic_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pump_ctrl.vvp"]
 Vctl   ctl   0 50u
 Bload  vout  0 i = v(ctl)*tanh(v(vout)/0.2)
 .ic v(vout)=3.0 v(xpump.vmid)={2*vdd}
@@ -23,6 +24,8 @@ Bload  vout  0 i = v(ctl)*tanh(v(vout)/0.2)
 * ngspice then stopped with "timestep too small" (design failures, note 18).
 .control
 set num_threads=1
+* XSPICE devices make ngspice lower trtol to 1, and xtrtol keeps its default.
+set xtrtol=7
 save vdd vout ctl xpump.vmid xpump.ph1 vdd#branch
 tran 1n 4u 0 0.2n
 let idd = -i(vdd)

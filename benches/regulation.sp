@@ -14,7 +14,8 @@ regulation testbench
 * twice vdd, and both settle within the first 0.5 us.
 .include $ROOT/spice/core.sp
 .include $ROOT/spice/pump.sp
-Xpump  clk en vref vout vdd 0 pump
+Xpump  clk en vref vout pgood vdd 0 pump
+.model logic_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pump_ctrl.vvp"]
 Vctl   ctl   0 pwl(0 30u 2.5u 30u 2.51u 0)
 Bload  vout  0 i = v(ctl)*tanh(v(vout)/0.2)
 .ic v(vout)=3.0 v(xpump.vmid)={2*vdd}
@@ -24,6 +25,8 @@ Bload  vout  0 i = v(ctl)*tanh(v(vout)/0.2)
 * ngspice then stopped with "timestep too small" (design failures, note 18).
 .control
 set num_threads=1
+* XSPICE devices make ngspice lower trtol to 1, and xtrtol keeps its default.
+set xtrtol=7
 save vdd vout ctl xpump.vmid xpump.ph1 vdd#branch
 save @n.xpump.xcore.xd2.xmpa.nsg13_hv_pmos[ids] @n.xpump.xcore.xd2.xmpb.nsg13_hv_pmos[ids]
 tran 1n 9u 0 0.2n

@@ -10,6 +10,7 @@ startup testbench
 * rises at 2 us with 30 uA drawn. en falls for 1 us at 14 us. From 16 us the
 * supply moves to 1.35 V, then to 1.05 V and back, at 0.3 V/us. The load is
 * released at 22 us. Clock and enable follow the supply, as the SoC's would.
+* The bench prints when pgood rises after enable and falls after en falls.
 Vdd    svdd  0 pwl(0 0 1u {vdd} 16u {vdd} 17u 1.35 18u 1.35 19u 1.05 20u 1.05 21u {vdd})
 Rdd    svdd  vdd 0.5
 Cdd    vdd   0   1n
@@ -28,7 +29,8 @@ Cref   vref  0 1p
 * ------------------------------------------------------------------------------
 .include $ROOT/spice/core.sp
 .include $ROOT/spice/pump.sp
-Xpump  clk en vref vout vdd 0 pump
+Xpump  clk en vref vout pgood vdd 0 pump
+.model logic_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pump_ctrl.vvp"]
 Vctl   ctl   0 pwl(0 30u 22u 30u 22.01u 0)
 Bload  vout  0 i = v(ctl)*tanh(v(vout)/0.2)
 
@@ -37,10 +39,17 @@ Bload  vout  0 i = v(ctl)*tanh(v(vout)/0.2)
 * ngspice then stopped with "timestep too small" (design failures, note 18).
 .control
 set num_threads=1
+* XSPICE devices make ngspice lower trtol to 1, and xtrtol keeps its default.
+set xtrtol=7
 .include $ROOT/benches/startup_save.inc
-save ctl
+save ctl pgood
 tran 1n 24u 0 0.2n uic
 .include $ROOT/benches/startup_scan.inc
+meas tran pgood_rise when v(pgood)=0.5 rise=1
+meas tran pgood_drop when v(pgood)=0.5 fall=1 from=14u
+let pgood_rise_us = (pgood_rise - 2u)*1e6
+let pgood_drop_ns = (pgood_drop - 14u)*1e9
+print pgood_rise_us pgood_drop_ns
 linearize v(vout)
 set wr_singlescale
 set wr_vecnames

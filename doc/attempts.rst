@@ -183,3 +183,29 @@ attempts on it.
 The fourth attempt showed that the collapse is not the StrongARM's, since
 the double-tail pump stopped in the same diodes. The StrongARM on vmid of
 attempt 3 is the design, and the collapse is listed on its own.
+
+3. Hold at 30 uA on the extracted core
+======================================
+
+The row ``holds_30ua`` asks that the pump still skip transfers in the last
+microsecond of its 30 uA window. The first sign-off run on the extracted
+core missed it at the slow corner, with every transfer running and vout
+falling from 2.96 V. The attempts on it are listed in the following table,
+each judged by ``signoff sim signoff/pump.toml regulation --corner slow
+--samples 0`` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 46 50
+
+   * - No.
+     - Change
+     - Result at slow
+   * - 1
+     - Level shifters laid out with their internal nets on local Metal4
+       rows, which cuts the latch nodes' wiring from 45 to 14 fF (design
+       failures, note 25).
+     - Met. vout_mean_30ua 2.996 V, 69% of the transfers running,
+       efficiency 36.8% and 19.2 uA at no load. Two mismatch samples held
+       at 3.004 and 3.006 V.
+

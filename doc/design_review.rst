@@ -75,8 +75,10 @@ The first review found the twelve cases in the following table.
      - Start-up path from vdd to vmid and from vmid to vout. The model must
        conduct only above threshold.
      - ``startup`` at every corner, ``model_startup``.
-     - Start-up takes 5.0 to 11.5 us (``startup``, schematic). The model is
-       not built yet.
+     - Start-up takes 3.38 us at tt on the extracted core (``startup``),
+       where the slow and fast runs stop. The model conducts only above
+       threshold and is within 2.6 to 4.3% of the transistors' start-up at
+       every corner (``model``).
    * - 6
      - A well selector engages only a threshold past its terminal, so a top
        plate that overshoots forward-biases its junction.
@@ -128,7 +130,9 @@ The first review found the twelve cases in the following table.
      - minor
      - The caveat goes into the datasheet beside the slack.
      - ``flow_hold_slack`` row.
-     - Not built yet. The control logic and its flow come later.
+     - Met. The flow gives 0.088 ns of hold slack and 23.44 ns of setup
+       slack at the Liberty corners with no violation, and the datasheet
+       states the Liberty voltages beside them (``flow``).
 
 3. Second review
 ================
@@ -163,8 +167,8 @@ The second reading gave the three cases below.
        ripple and efficiency rows on the pump with the extracted core.
      - Every whole-pump bench in ``signoff/pump.toml`` runs on the
        extracted core, and ``signoff/core.toml`` signs the drawn core off.
-     - Built. The extracted core holds 30 uA at tt and fast but not at the
-       slow corner, see Section 5.
+     - Built. The extracted core holds 30 uA at every corner in the runs
+       that complete, see Section 5.
    * - 15
      - On a cold start the PMOS n-wells float while top plates rise, so the
        top-plate junction charges the well with a forward bias.
@@ -324,30 +328,21 @@ this version on the schematic unless marked otherwise.
 5. Open cases
 =============
 
-Four cases stay open after the sign-off run of this version on the
-extracted core, and all of them are in ``signoff/pending``.
+Two cases stay open after the sign-off run of this version on the
+extracted core, and both are in ``signoff/pending``.
 
 The first is the well forward bias (cases 6 and 15, findings 15 and 24).
-The start-up runs give 0.566 V at tt and 0.614 V at the slow corner. The
-worst junction is the drain of the comparator's strobe shifter NMOS, whose
-node is kicked below ground at every clock edge. The switches reach 0.54
-and 0.56 V at the second stage's p-well B above vmid, and the level
-shifters 0.27 and 0.28 V. The core bench on the extracted core gives 0.51
-to 0.56 V at the same p-well.
+The tt start-up run gives 0.585 V. The worst junction is the drain of the
+comparator's strobe shifter NMOS, whose node is kicked below ground at
+every clock edge. The switches reach 0.549 V at the second stage's p-well B
+above vmid, and the level shifters 0.28 V. The core bench on the extracted
+core gives 0.52 to 0.58 V at the same p-well.
 
-The second is the stress row. The second stage's top plates overshoot vout
-by the drop across the output switch at each transfer, and their n-wells
-follow them through the tie to the top plate. With the supply at 1.35 V the
-n-well A reaches 3.73 V at tt and 3.75 V at the slow corner against the
-substrate, above the 3.6 V limit.
-
-The third is the slow corner on the extracted core. The schematic core holds
-30 uA at slow with 46% of the transfers running, while the extracted core
-runs every transfer and its output falls slowly from 2.96 V, so
-``holds_30ua`` fails at slow (design failures, note 25).
-
-The fourth is a simulator stop. ngspice ends 3 of the 18 regulation runs and
-the fast start-up run with "timestep too small" in an isolbox diode, and
-signoff voids those runs. The rows they feed are listed with a reason that
-starts with 'tool:' and with the figures of the runs that completed, all of
-which are within their limits (failure note 18).
+The second is a simulator stop. ngspice ends 6 of the 18 regulation runs
+and the slow and fast start-up runs, mostly with "timestep too small" in
+the first stage's isolbox diode, and signoff voids those runs. The rows
+they feed are listed with a reason that starts with 'tool:' and with the
+figures of the runs that completed, all of which are within their limits
+(failure note 18). The first run on the extracted core also missed the hold
+at 30 uA at the slow corner and the stress row, and the level shifters'
+layout mended both (failure notes 25 and 26).

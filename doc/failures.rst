@@ -326,28 +326,53 @@ about 2.2 between those two crossings (HV devices 4.1, short stages on gate
 loads 2.6, 0.6 um and 2.0 um channels 2.3 and 2.2, one device kind setting
 the delay 2.3).
 
-25. Extracted core weak at the slow corner
-==========================================
+25. Level shifters slowed by their extracted wiring
+===================================================
 
-The sign-off run on the extracted core shows the pump unable to hold 30 uA
-at the slow corner. The regulation runs there run every transfer in the
-30 uA window and vout falls from 2.96 V, while the schematic core in the
-same deck runs 46% of the transfers and holds 2.998 V. At no load the
-extracted core runs about six times as many transfers as the schematic one
-and draws 60 uA from the supply against 14 uA, and 37 to 184 uA over the
-mismatch samples. At tt and fast the two agree. The extraction adds 3.9 pF of
-wiring, merges fingers and sets the kit's post-layout mode, and which of
-these takes the charge at slow is not found yet.
+The first sign-off run on the extracted core showed the pump unable to hold
+30 uA at the slow corner. It ran every transfer and vout fell from 2.96 V,
+while the schematic core in the same deck ran 46% of the transfers and held
+2.998 V, and at no load it drew 60 uA against 14 uA. Core-only runs at slow
+with parts of the extracted wiring removed placed the loss in the level
+shifters. Each latch node carried 44 to 46 fF of wiring against about 15 fF
+of its own devices, mostly Metal3 risers that climbed 17 um from the small
+shifter devices to the shared channel beside the risers of vmid, vss and the
+opposite latch node. At ss, 1.05 V and -20 C the rising shifter output then
+came 8.9 ns after its phase and the falling one 4.6 ns after. That used up
+the 3 ns dead time, one second-stage pull-up turned on before the other
+plate's pull-down turned off, both top plates stood high together, and the
+NMOS switch passed charge back into vmid. The finger merge and the kit's
+post-layout mode played no part.
+
+The layout script now places each shifter's NMOS and PMOS side by side with
+the latch devices nearest the well boundary, mirrors the second shifter, and
+runs the four internal nets of each shifter on local Metal4 rows just above
+its devices. The latch nodes carry 12 to 16 fF of wiring, the shifter's
+outputs follow their phase by 4.6 and 3.3 ns at slow, and the extracted
+pump holds 30 uA at slow. No device or capacitor changed.
 
 26. Second-stage n-well above 3.6 V at the top of the supply
 ============================================================
 
-The second stage's top plates overshoot vout at each transfer by the drop
-across the output switch, 0.43 V at 1.20 V and 0.72 V at 1.35 V. Since
-note 21 each n-well is tied to its own top plate, and the plate's junction
-to the well holds the well within a diode of the plate in any case, so the
-n-well follows the peaks. With the supply at 1.35 V n-well A reaches
-3.73 V at tt and 3.75 V at slow against the substrate, and the stress row
-is missed. A well held lower would forward-bias the plate's junction, so
-the overshoot itself has to shrink, through a stronger output switch or a
-slower second-stage plate edge.
+The first sign-off run on the extracted core gave 3.73 V at tt and 3.75 V
+at slow between the second stage's n-well A and the substrate, with the
+supply at 1.35 V, against the 3.6 V of the stress row. Each n-well is tied
+to its own top plate (note 21), and the plate's junction to the well holds
+the well within a diode of the plate in any case, so the n-well follows the
+plate's peaks. The top plates overshot vout by 0.72 V at each transfer at
+1.35 V. Much of that overshoot came from the late level-shifter edges of
+note 25, which let both plates of the stage stand high together. With the
+shifters laid out anew, the tt start-up run on the extracted core gives
+3.49 V at n-well B, and a slow run without the control logic gave 3.47 V.
+
+27. Control logic doubled the simulation time
+=============================================
+
+With ``pump_ctrl`` in the whole-pump decks through d_cosim, ngspice printed
+"Reducing trtol to 1 for xspice 'A' devices" and a 7 us start-up deck took
+367 s of CPU. ngspice lowers trtol
+whenever a deck holds an XSPICE device, unless the control variable xtrtol
+names a value. The decks now set xtrtol to 7, ngspice's default, so the
+analog step control is that of the runs without the logic. The same deck
+then took 192 s on a less loaded machine, and the regulation bench at tt
+gave 3.005 V at 30 uA with and without the logic.

@@ -9,7 +9,8 @@ by KLayout's Python module and copied into gdstk. Devices stand in one row.
 Each device brings its source, drain and gate up on Metal3 risers into a
 channel of horizontal Metal4 net tracks. The capacitor array sits above the
 channel and drops its plates on Metal5 and TopMetal1 stubs into the same
-tracks."""
+tracks. The level shifters' internal nets take short local rows between
+their devices and the channel."""
 
 import argparse
 import os
@@ -450,10 +451,8 @@ def channel(drawing, rows, y0):
         for left, right, net in spans:
             drawing.box("metal4", left, y, right, y + width)
         y += width + TRACK_SPACE
-    missing = set(drawing.pins) - set(place)
-    assert not missing, ("nets without a track", sorted(missing))
-    for net, pins in drawing.pins.items():
-        bottom, top = place[net]
+    for net, (bottom, top) in place.items():
+        pins = drawing.pins[net]
         for x, y, kind, width in pins:
             x0, x1 = x - width / 2, x + width / 2
             if kind == "riser":
@@ -479,8 +478,10 @@ DRIVERS_P = ["Mdisablep", "Mupa1", "Mupa2", "Mupa5", "Mdowna1", "Mdowna2", "Mdow
              "Mpbd", "Mdownb5", "Mdownb2", "Mdownb1", "Mupb5", "Mupb2", "Mupb1"]
 DRIVERS_N = ["Mdisablen", "Mupa3", "Mupa4", "Mupa6", "Mdowna3", "Mdowna4", "Mdowna6", "Mnad",
              "Mnbd", "Mdownb6", "Mdownb4", "Mdownb3", "Mupb6", "Mupb4", "Mupb3"]
-SHIFTER_N = ["Mpulldown", "Mdummy", "Mfirstn", "Mlastn", "Mlastbn", "Mfirstbn", "Mdummyb", "Mpulldownb"]
-SHIFTER_P = ["Mload", "Mfirstp", "Mlastp", "Mlastbp", "Mfirstbp", "Mloadb"]
+# Each shifter's NMOS and PMOS stand side by side, latch devices nearest the
+# well boundary, and the second shifter mirrors the first.
+SHIFTER_N = ["Mlastn", "Mlastbn", "Mfirstn", "Mfirstbn", "Mdummy", "Mdummyb", "Mpulldown", "Mpulldownb"]
+SHIFTER_P = ["Mload", "Mloadb", "Mfirstp", "Mfirstbp", "Mlastp", "Mlastbp"]
 PLAN = [
     ("pmos", "vdd", False, ["d1." + name for name in DRIVERS_P]),
     ("nmos", "vss", False, ["d1." + name for name in DRIVERS_N]),
@@ -488,10 +489,10 @@ PLAN = [
     ("pmos", "d1.nwa", True, ["d1.Mhola", "d1.Mprea", "d1.Mspa1", "d1.Mspa2", "d1.Mpa"]),
     ("pmos", "d1.nwb", True, ["d1.Mpb", "d1.Mspb2", "d1.Mspb1", "d1.Mpreb", "d1.Mholb"]),
     ("island", "d1.pwb", True, ["d1.Mnb", "d1.Msnb2", "d1.Msnb1", "d1.Mclampb"]),
-    ("nmos", "vss", True, ["d1.Mst"] + ["ls1." + name for name in SHIFTER_N]
-     + ["ls2." + name for name in SHIFTER_N] + ["d2.Mnad", "d2.Mnbd", "d2.Mst"]),
-    ("pmos", "vmid", True, ["ls1." + name for name in SHIFTER_P] + ["ls2." + name for name in SHIFTER_P]
-     + ["d2.Mpad", "d2.Mpbd"]),
+    ("nmos", "vss", True, ["d1.Mst"] + ["ls1." + name for name in SHIFTER_N]),
+    ("pmos", "vmid", True, ["ls1." + name for name in SHIFTER_P] + ["ls2." + name for name in SHIFTER_P[::-1]]),
+    ("nmos", "vss", True, ["ls2." + name for name in SHIFTER_N[::-1]] + ["d2.Mnad", "d2.Mnbd", "d2.Mst"]),
+    ("pmos", "vmid", True, ["d2.Mpad", "d2.Mpbd"]),
     ("island", "d2.pwa", True, ["d2.Mna", "d2.Msna1", "d2.Msna2"]),
     ("pmos", "d2.nwa", True, ["d2.Mhola", "d2.Mprea", "d2.Mspa1", "d2.Mspa2", "d2.Mpa"]),
     ("pmos", "d2.nwb", True, ["d2.Mpb", "d2.Mspb2", "d2.Mspb1", "d2.Mpreb", "d2.Mholb"]),
@@ -516,15 +517,14 @@ PLATES = {"A": ("d1.topa", "d1.bota"), "B": ("d1.topb", "d1.botb"), "L": ("vmid"
 # the row, left to right. A supply track lies between the two top plates of a
 # stage, which swing in opposite directions.
 TRACKS = [
-    (0.6, ["d1.upa_mid", "d1.downa_mid", "d1.downb_mid", "d1.upb_mid", "d1.pwa", "d1.pwb", "ls1.drive",
-           "d2.pwa", "d2.pwb"]),
-    (0.6, ["d1.upa", "ls1.driveb", "d2.nwa"]),
-    (0.6, ["d1.upgatea", "ls2.drive", "d2.nwb"]),
-    (0.6, ["d1.downa", "ls2.driveb"]),
-    (0.6, ["d1.downgatea", "ls1.latch"]),
-    (0.6, ["d1.upgateb", "ls1.latchb"]),
-    (0.6, ["d1.downb", "ls2.latch"]),
-    (0.6, ["d1.downgateb", "ls2.latchb"]),
+    (0.6, ["d1.upa_mid", "d1.downa_mid", "d1.downb_mid", "d1.upb_mid", "d1.pwa", "d1.pwb", "d2.pwa", "d2.pwb"]),
+    (0.6, ["d1.upa", "d2.nwa"]),
+    (0.6, ["d1.upgatea", "d2.nwb"]),
+    (0.6, ["d1.downa"]),
+    (0.6, ["d1.downgatea"]),
+    (0.6, ["d1.upgateb"]),
+    (0.6, ["d1.downb"]),
+    (0.6, ["d1.downgateb"]),
     (0.6, ["d1.upb", "p1"]),
     (0.6, ["en", "d1.nwa", "p1b"]),
     (0.6, ["d1.nwb", "p2"]),
@@ -548,8 +548,19 @@ TRACKS = [
     (4.0, ["vss"]),
 ]
 
+# Local rows just above the shifters for their internal nets, below the
+# channel. The latch nodes are driven by 0.5 um loads, and risers up to the
+# channel beside their neighbours tripled their capacitance.
+LOCAL_TRACKS = [
+    (0.6, ["ls1.latch", "ls2.latch"]),
+    (0.6, ["ls1.latchb", "ls2.latchb"]),
+    (0.6, ["ls1.drive", "ls2.drive"]),
+    (0.6, ["ls1.driveb", "ls2.driveb"]),
+]
+LOCAL_CLEARANCE = 1.0
 
-def draw(plan, array, rows, label_all=False, name="core"):
+
+def draw(plan, array, rows, label_all=False, name="core", local=LOCAL_TRACKS):
     """Devices, channel and capacitors of a plan. Returns the drawing."""
     drawing = Drawing(name)
     devices = flatten(read_subcircuits([ROOT / "spice" / f for f in NETLISTS]), "core")
@@ -559,7 +570,13 @@ def draw(plan, array, rows, label_all=False, name="core"):
     channel_y = max([y for pins in drawing.pins.values() for _, y, _, _ in pins] + [0.0]) + 2.0
     array_y = channel_y + sum(width + TRACK_SPACE for width, _ in rows) + 4.0
     drawing.mim = capacitors(drawing, array, PLATES, 0.0, array_y) if array else 0.0
-    place = channel(drawing, rows, channel_y)
+    local_nets = {net for _, nets in local for net in nets}
+    local_y = max([y for net in local_nets for _, y, _, _ in drawing.pins[net]] + [0.0]) + LOCAL_CLEARANCE
+    assert local_y + sum(width + TRACK_SPACE for width, _ in local) <= channel_y, "local rows reach the channel"
+    place = channel(drawing, local, local_y)
+    place.update(channel(drawing, rows, channel_y))
+    missing = set(drawing.pins) - set(place)
+    assert not missing, ("nets without a track", sorted(missing))
     for net, (bottom, top) in place.items():
         if label_all or net in PORTS:
             left = min(p[0] - p[3] / 2 for p in drawing.pins[net])

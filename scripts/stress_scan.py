@@ -287,6 +287,10 @@ def expand(subcircuits, global_nets, top_lines):
                 return
             raise ScanError(f"{element.source}: unknown device or subcircuit {cell}")
 
+        # XSPICE code models have no junction
+        if letter == "a":
+            return
+
         if letter in "cr":
             if len(positional) < 3:
                 raise ScanError(f"{element.source}: malformed line '{' '.join(element.tokens)}'")

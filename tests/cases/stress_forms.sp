@@ -16,4 +16,7 @@ XR  inner b vss rppd w=0.5u l=1u
 .subckt twig in out vss params: size=1
 Xl1 in  out vss leaf
 Xl2 out VSS vss leaf
+* XSPICE bridge, which has no junction
+Abridge [in out] [in_d out_d] bridge
+.model bridge adc_bridge (in_low=0.5 in_high=0.5)
 .ends
