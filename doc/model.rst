@@ -417,9 +417,12 @@ at each corner. The following table gives the errors with and without it.
    Error with the fault (%)                stopped      3.72         22.17
    ======================================  ===========  ===========  ===========
 
-The row fails at fast with the fault, so the fault is caught. At tt the
-faulted transistor run stopped with "timestep too small" at 11.67 us, and
-at slow the faulted transistors settle at 9.233 us as the clean ones do.
+The fault moves the fast figure past the 15% limit. At tt the faulted
+transistor run stopped with "timestep too small" at 11.67 us, so the
+sign-off's fault check reads the row as an error and not as a failure, and
+the fault stays in the pending list with that reason. The same figures came
+from the fault step of ``signoff run signoff/pump.toml``. At
+slow the faulted transistors settle at 9.233 us as the clean ones do.
 
 7. Open points
 ==============

@@ -97,7 +97,7 @@ The drawn core passes DRC and the kit's LVS deck in `signoff run signoff/core.to
 
 ## 4. Simulation time
 
-The whole-pump benches run with the KLU solver and a 0.2 ns step cap, and the control logic's d_cosim keeps ngspice's default trtol through `set xtrtol=7`. On the extracted core they cost about 25 s of CPU per simulated microsecond in regulation at tt, 34 s in the start-up bench and 57 s in the heavy bench at slow, which runs every transfer. The schematic core costs about 24 s in the same regulation deck at slow. These are wall times of single-threaded runs while up to eight runs shared the eight cores. The sign-off run behind the table took 8,075 s of CPU and 1,780 s of wall time on 8 cores, of which the model bench takes about 1,440 s of CPU at its three corners, and the step of planted faults 828 s of wall time. `signoff run signoff/core.toml` takes 186 s of CPU. `make test` adds about two minutes of CPU for its tests, the drawn core, its extraction, the kit-rules check and the logic flow. A machine with fewer cores takes proportionally longer.
+The whole-pump benches run with the KLU solver and a 0.2 ns step cap, and the control logic's d_cosim keeps ngspice's default trtol through `set xtrtol=7`. On the extracted core they cost about 25 s of CPU per simulated microsecond in regulation at tt, 34 s in the start-up bench and 57 s in the heavy bench at slow, which runs every transfer. The schematic core costs about 24 s in the same regulation deck at slow. These are wall times of single-threaded runs while up to eight runs shared the eight cores. The sign-off run behind the table took 8,075 s of CPU and 1,780 s of wall time on 8 cores, of which the model bench takes about 1,440 s of CPU at its three corners, and the step of planted faults 828 s of wall time. `signoff run signoff/core.toml` takes 186 s of CPU. `.ci/run` on a clean clone took 1,969 s of wall time and 8,790 s of CPU in all on 8 cores. Its longest steps are the pump's spec step (967 s of wall time) and its step of planted faults (842 s), in which the model bench's 16 us transistor start-up runs at three corners, once clean and once with the planted capacitor fault, set the length. `make test` adds about two minutes of CPU for its tests, the drawn core, its extraction, the kit-rules check and the logic flow. A machine with fewer cores takes proportionally longer.
 
 ## 5. Files
 
